@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by
+reviewers who had only the requirements and the plan. The faults they could
+show with a worked case are listed below with the fix now in the design and the
+bench or test that covers each. The review was done by reading and arithmetic;
+the coverage column names the simulation that later exercises the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A decoder whose product chain starts at Q7 needs about twelve gate delays for A0, 0.6 slot,
+       so bits 0 and 1 fall into the slot of bit 7. Codes 254 and 255 then give the same 252 slots
+       and code 128 is off by 1.5 LSB.
+     - fatal
+     - The slow-bit products are formed while Q7 is low and Q7 enters only the last gate of each term
+       and of TC. Budgets of 0.3 slot (rising CLK to the pulse flip-flop's input) and 1.2 slots
+       (ripple plus products).
+     - decode_timing bench; rows function_tt and function
+   * - DR2
+     - A retiming flip-flop with a starved output stage gives a per-pulse width error of 7.5 to 9.7 ns
+       (one sigma) under mismatch, about 1.5 LSB of INL at code 128.
+     - serious
+     - Both pulse edges come from one full-strength flip-flop on the sharpened clock, with a starved
+       taper at its data input. The per-pulse error dt is budgeted at 1.5 ns at every corner.
+     - pulse_edge bench; rows linearity_fast_mismatch, linearity_slow_mismatch, model_agreement
+   * - DR3
+     - Full-strength gates on starved ramps draw 165 to 330 nA of crowbar current, and register flops
+       clocked every slot another 100 to 144 nA, so slow-mode power reaches 0.7 uW.
+     - serious
+     - Starved tapers in front of every full-strength stage, crowbar budgeted as independent of speed,
+       no register flip-flop clocked more than twice a frame.
+     - power bench; rows power_fast and power_slow
+   * - DR4
+     - Multiplying the Widlar resistor by four alone divides its current by only 2.8 to 3.1, so the
+       slow ring runs at 410 to 450 kHz.
+     - minor
+     - Slow mode divides the Widlar's input current by four as well, which leaves the log term unchanged.
+     - ring bench (fast-to-slow ratio at each corner); row power_slow
+   * - DR5
+     - A bench of 2.2 frames cannot hold the second whole frame if the ring starts late, a start with EN
+       high leaves the latches at mid-rail, and a ripple run started at the nominal level adds 1.1 to
+       1.4 LSB.
+     - serious
+     - Reset and enable are released with real edges, frames are found from FRAME edges, each run lasts
+       two whole frames and six slots of its own corner's slot, and the measurement fails without a
+       third FRAME edge. The ripple run starts from its first run's frame average.
+     - frame_fast, frame_slow, ripple and startup benches; tests of the frame measurement with a missing
+       FRAME edge
+   * - DR6
+     - About 580 devices at 100 to 200 time steps a slot make 3.8 to 7.6 minutes a transient, so the
+       CI run of about 108 transients needs 51 to 100 minutes on 8 cores.
+     - serious
+     - The code register is left out of every bench but power, the device count is held near 450, and
+       the CPU time of one transient is measured and projected.
+     - CPU figures in the README
+   * - DR7
+     - A toggle request in the code register loses both writes when two arrive while one is pending.
+     - serious
+     - A pending flag with a BUSY output, sampled at FRAME and loaded half a slot later at LOAD.
+     - code register bench (not built yet; listed in the pending list)
+   * - DR8
+     - Opening one hold switch mixes C1 and C2 through R2, so the held level moves by up to 0.96 LSB.
+     - minor
+     - A second hold switch between R2 and C2, opened with the first, so C2 alone holds the level.
+     - hold bench (not built yet; listed in the pending list)
+
+A second reading of the plan raised four more cases. They are tracked as rows
+of the pending list until a bench shows each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR9
+     - Divider activity kicks a shared starving line, so slots of one phase modulo 4 are longer than
+       the others. A 0.5 % difference gives 0.64 LSB of DNL at the 63 to 64 step, which no bench at
+       codes 1, 127, 128 and 255 sees.
+     - serious
+     - The ring has its own starving lines, separate mirror legs from the logic's. The model is to sum
+       the measured lengths of all 256 slots for each code.
+     - not built yet (model); listed in the pending list
+   * - DR10
+     - EN falling inside the TC slot can cut a clock phase short, so LOAD becomes a runt pulse or rises
+       with FRAME, and the code register can load a mixed code.
+     - serious
+     - To be built with the code register: EN's fall retimed to the ring's own phase.
+     - not built yet (code register); listed in the pending list
+   * - DR11
+     - If hold removes the reference branch, the starved logic loses its current and its state can
+       drift to mid-rail at 70 C.
+     - serious
+     - The bias and the logic's starving current stay on in hold; only the ring stops.
+     - not built yet (hold bench); listed in the pending list
+   * - DR12
+     - The held level has an error budget but no time limit. With 100 fA of leakage at 70 C, C2 loses
+       0.15 LSB in 18 ms.
+     - serious
+     - To be specified with a leakage bench at ff_hot and a refresh interval for the host.
+     - not built yet (hold bench); listed in the pending list

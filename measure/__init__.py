@@ -1,0 +1,1 @@
+"""Measurements on ngspice records of jolt-trickle benches."""

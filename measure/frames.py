@@ -1,0 +1,123 @@
+"""Frame averages, linearity figures, ripple and start-up from bench records."""
+
+import numpy as np
+
+FULL_SCALE_LSB = 1.5625e-3
+LINEARITY_CODES = (0, 1, 127, 128, 254, 255)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def rising_edges(time, signal, low, high):
+    """Times at which signal rises through the middle of [low, high].
+
+    A rise counts only after the signal has been below low, and it is timed
+    where it crosses (low + high) / 2, interpolated between samples.
+    """
+    if not low < high:
+        raise MeasurementError("edge thresholds out of order")
+    middle = 0.5 * (low + high)
+    edges = []
+    armed = signal[0] < low
+    for index in range(1, len(signal)):
+        if signal[index] < low:
+            armed = True
+        elif armed and signal[index] >= high:
+            start = index
+            while start > 0 and signal[start - 1] >= middle:
+                start -= 1
+            if start == 0:
+                armed = False
+                continue
+            before, after = signal[start - 1], signal[start]
+            share = (middle - before) / (after - before)
+            edges.append(time[start - 1] + share * (time[start] - time[start - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of signal over [start, stop], trapezoidal, with interpolated ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)])
+    )
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return area / (stop - start)
+
+
+def frame_window(time, frame, vdd, which=2):
+    """Start and end of whole frame number `which`, between FRAME rising edges."""
+    edges = rising_edges(time, frame, 0.3 * vdd, 0.7 * vdd)
+    if len(edges) < which + 1:
+        raise MeasurementError(
+            f"{len(edges)} FRAME rising edges; frame {which} needs {which + 1}"
+        )
+    return edges[which - 1], edges[which]
+
+
+def second_frame_mean(time, signal, frame, vdd):
+    """Average of signal over the second whole frame, and that frame's length."""
+    start, stop = frame_window(time, frame, vdd, which=2)
+    return window_mean(time, signal, start, stop), stop - start
+
+
+def linearity(levels):
+    """err_lsb, step_err_lsb and gain_err_pct from frame-averaged levels in volts.
+
+    levels maps each code of LINEARITY_CODES to its output level. The LSB is
+    the line through codes 0 and 255.
+    """
+    missing = [code for code in LINEARITY_CODES if code not in levels]
+    if missing:
+        raise MeasurementError(f"no level for codes {missing}")
+    span = levels[255] - levels[0]
+    if not span > 0:
+        raise MeasurementError(f"code 255 is not above code 0 ({span:g} V)")
+    lsb = span / 255
+
+    errors = [abs(levels[code] - levels[0] - code * lsb) / lsb for code in (1, 127, 128, 255)]
+    steps = [abs(levels[code + 1] - levels[code] - lsb) / lsb for code in (0, 127, 254)]
+    return {
+        "lsb_mv": lsb * 1e3,
+        "err_lsb": max(errors),
+        "step_err_lsb": max(steps),
+        "gain_err_pct": 100 * (span / (255 * FULL_SCALE_LSB) - 1),
+    }
+
+
+def detrended_peak_to_peak(time, signal, start, stop):
+    """Peak-to-peak of signal over [start, stop] after removing its straight-line fit."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("fewer than 10 samples in the ripple window")
+    t = time[inside] - start
+    v = signal[inside]
+    slope, offset = np.polyfit(t, v, 1)
+    residual = v - (slope * t + offset)
+    return residual.max() - residual.min()
+
+
+def settled_start(time, clock, vdd, enable_time, tolerance=0.02, tail=8):
+    """Time from enable until the clock runs at its final period, and that period.
+
+    The final period is the median of the last `tail` periods. The clock has
+    settled at the first rising edge after which every period lies within
+    `tolerance` of it.
+    """
+    edges = rising_edges(time, clock, 0.3 * vdd, 0.7 * vdd)
+    edges = edges[edges > enable_time]
+    if len(edges) < 2 * tail:
+        raise MeasurementError(f"{len(edges)} clock edges after enable; {2 * tail} needed")
+    periods = np.diff(edges)
+    final = np.median(periods[-tail:])
+    outside = np.nonzero(np.abs(periods / final - 1) > tolerance)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first > len(periods) - tail:
+        raise MeasurementError("the clock period has not settled by the end of the record")
+    return edges[first] - enable_time, final

@@ -1,0 +1,102 @@
+"""Figures that the frame, ripple and start-up benches print after their decks.
+
+Run from the project's root as `python3 -m measure.post BENCH`; the deck has
+written its records into $SIGNOFF_DIR. Any missing record, column or edge
+ends the run with an error, so the bench fails rather than printing a figure.
+"""
+
+import csv
+import os
+import sys
+
+from measure import frames
+from measure.records import RecordError, read_wrdata
+
+FRAME_COLUMNS = ["v(frame)", "iload", "rl"]
+RIPPLE_COLUMNS = ["v(frame)", "v(vout)", "iload", "rl"]
+STARTUP_COLUMNS = ["clk", "v(en)"]
+
+
+def environment():
+    try:
+        return os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise frames.MeasurementError(f"{error.args[0]} is not set") from error
+
+
+def frame_level(record, vdd):
+    current, length = frames.second_frame_mean(record["time"], record["iload"], record["v(frame)"], vdd)
+    start, stop = frames.frame_window(record["time"], record["v(frame)"], vdd)
+    resistance = frames.window_mean(record["time"], record["rl"], start, stop)
+    return current * resistance, current, resistance, length
+
+
+def frame_bench(bench, folder, vdd):
+    levels = {}
+    rows = []
+    for code in frames.LINEARITY_CODES:
+        record = read_wrdata(os.path.join(folder, f"{bench}_c{code}.dat"), FRAME_COLUMNS)
+        level, current, resistance, length = frame_level(record, vdd)
+        levels[code] = level
+        rows.append([code, level * 1e3, current * 1e9, resistance / 1e6, length * 1e6])
+
+    figures = frames.linearity(levels)
+    with open(os.path.join(folder, f"{bench}_levels.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "level_mv", "current_na", "rl_mohm", "frame_us"])
+        writer.writerows(rows)
+    for code, level_mv, current_na, rl_mohm, frame_us in rows:
+        print(f"# code {code}: {level_mv:.4f} mV, {current_na:.4f} nA, R_L {rl_mohm:.4f} MOhm, frame {frame_us:.2f} us")
+    print(f"# lsb {figures['lsb_mv']:.5f} mV")
+    for name in ("err_lsb", "step_err_lsb", "gain_err_pct"):
+        print(f"{name} = {figures[name]:.5g}")
+
+
+def ripple_bench(folder, vdd):
+    record = read_wrdata(os.path.join(folder, "ripple_run2.dat"), RIPPLE_COLUMNS)
+    level, _, _, _ = frame_level(record, vdd)
+    if not level > 0:
+        raise frames.MeasurementError(f"code 127 gives {level:g} V")
+    lsb = level / 127
+    start, stop = frames.frame_window(record["time"], record["v(frame)"], vdd)
+    swing = frames.detrended_peak_to_peak(record["time"], record["v(vout)"], start, stop)
+    print(f"# code 127 level {level * 1e3:.4f} mV, lsb {lsb * 1e3:.5f} mV, ripple {swing * 1e6:.2f} uV")
+    print(f"pp_lsb = {swing / lsb:.5g}")
+
+
+def startup_bench(folder, vdd):
+    worst = 0.0
+    for speed in ("fast", "slow"):
+        record = read_wrdata(os.path.join(folder, f"startup_{speed}.dat"), STARTUP_COLUMNS)
+        enables = frames.rising_edges(record["time"], record["v(en)"], 0.3 * vdd, 0.7 * vdd)
+        if len(enables) != 1:
+            raise frames.MeasurementError(f"{speed}: {len(enables)} EN rising edges, 1 expected")
+        delay, period = frames.settled_start(record["time"], record["clk"], vdd, enables[0])
+        share = delay / (256 * period)
+        print(f"# {speed}: settled {delay * 1e6:.3f} us after EN, slot {period * 1e6:.4f} us, {share:.5f} frames")
+        worst = max(worst, share)
+    print(f"frames = {worst:.5g}")
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m measure.post frame_fast|frame_slow|ripple|startup")
+    bench = arguments[0]
+    try:
+        folder, vdd = environment()
+        if bench in ("frame_fast", "frame_slow"):
+            frame_bench(bench, folder, vdd)
+        elif bench == "ripple":
+            ripple_bench(folder, vdd)
+        elif bench == "startup":
+            startup_bench(folder, vdd)
+        else:
+            raise SystemExit(f"unknown bench {bench}")
+    except (RecordError, frames.MeasurementError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from measure import frames, post
+from synthetic import CURRENT, SLOT, VDD, pulse_train, write_record
+
+RL = 4.0e6
+
+
+def frame_records(folder, bench, gains=None):
+    gains = gains or {}
+    for code in frames.LINEARITY_CODES:
+        time, frame, load = pulse_train([code, code, code])
+        load = load * gains.get(code, 1.0)
+        write_record(
+            folder / f"{bench}_c{code}.dat",
+            {"time": time, "v(frame)": frame, "iload": load, "rl": np.full_like(time, RL)},
+        )
+
+
+def figures_of(output):
+    values = {}
+    for line in output.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def test_frame_bench_of_exact_codes(signoff_env, capsys):
+    frame_records(signoff_env, "frame_fast")
+    assert post.main(["frame_fast"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert set(values) == {"err_lsb", "step_err_lsb", "gain_err_pct"}
+    assert values["err_lsb"] == pytest.approx(0, abs=1e-6)
+    assert values["step_err_lsb"] == pytest.approx(0, abs=1e-6)
+    # 100 nA on 4 MOhm over 256 slots is 1.5625 mV a code
+    assert values["gain_err_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_frame_bench_finds_a_low_code(signoff_env, capsys):
+    # code 128 at 127.6 / 128 of its current is 0.4 LSB low
+    frame_records(signoff_env, "frame_slow", gains={128: 127.6 / 128})
+    assert post.main(["frame_slow"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["err_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert values["step_err_lsb"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_frame_bench_with_a_missing_code_fails(signoff_env, capsys):
+    frame_records(signoff_env, "frame_fast")
+    (signoff_env / "frame_fast_c127.dat").unlink()
+    assert post.main(["frame_fast"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_frame_bench_without_third_frame_edge_fails(signoff_env, capsys):
+    frame_records(signoff_env, "frame_fast")
+    time, frame, load = pulse_train([1, 1])
+    write_record(
+        signoff_env / "frame_fast_c1.dat",
+        {"time": time, "v(frame)": frame, "iload": load, "rl": np.full_like(time, RL)},
+    )
+    assert post.main(["frame_fast"]) == 1
+    assert "FRAME" in capsys.readouterr().err
+
+
+def test_frame_bench_without_environment_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["frame_fast"]) == 1
+
+
+def test_ripple_bench_in_lsb(signoff_env, capsys):
+    time, frame, load = pulse_train([127, 127, 127])
+    level = 127 / 256 * CURRENT * RL
+    lsb = level / 127
+    middle = (3 + 256 + 128) * SLOT
+    vout = level + 0.25 * lsb * np.cos(2 * np.pi * (time - middle) / (25.6 * SLOT)) + 3.0 * time
+    write_record(
+        signoff_env / "ripple_run2.dat",
+        {"time": time, "v(frame)": frame, "v(vout)": vout, "iload": load, "rl": np.full_like(time, RL)},
+    )
+    assert post.main(["ripple"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["pp_lsb"] == pytest.approx(0.5, rel=0.01)
+
+
+def startup_record(folder, speed, slot, slow_periods):
+    periods = [3 * slot] * slow_periods + [slot] * 40
+    start = 2e-6
+    edges = start + np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.linspace(0, edges[-1] + slot, 200 * len(periods))
+    phase = np.interp(time, edges, np.arange(len(edges)), left=-1, right=len(edges))
+    clk = np.where((phase >= 0) & (phase % 1 < 0.5), VDD, 0.0)
+    enable = np.where(time > 1e-6, VDD, 0.0)
+    write_record(folder / f"startup_{speed}.dat", {"time": time, "clk": clk, "v(en)": enable})
+    return (start + 3 * slot * slow_periods - 1e-6) / (256 * slot)
+
+
+@pytest.mark.parametrize("fast_slow,slow_slow", [(6, 1), (1, 6)])
+def test_startup_takes_the_worse_speed(signoff_env, capsys, fast_slow, slow_slow):
+    fast = startup_record(signoff_env, "fast", 0.8e-6, fast_slow)
+    slow = startup_record(signoff_env, "slow", 3.2e-6, slow_slow)
+    assert post.main(["startup"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["frames"] == pytest.approx(max(fast, slow), rel=0.02)
+
+
+def test_startup_without_enable_edge_fails(signoff_env, capsys):
+    startup_record(signoff_env, "fast", 0.8e-6, 2)
+    startup_record(signoff_env, "slow", 3.2e-6, 2)
+    time = np.linspace(0, 1e-3, 100)
+    write_record(signoff_env / "startup_slow.dat", {"time": time, "clk": time * 0, "v(en)": time * 0})
+    assert post.main(["startup"]) == 1
