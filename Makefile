@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test typical signoff clean
+.PHONY: all venv test typical signoff long clean
 
 all: venv
 
@@ -21,6 +21,9 @@ typical: venv
 
 signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+long: venv
+	JT_LONG=1 signoff run signoff/jolt_trickle.toml --only spec
 
 clean:
 	rm -rf build

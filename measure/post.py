@@ -32,10 +32,15 @@ def frame_level(record, vdd):
 
 
 def frame_bench(bench, folder, vdd):
+    paths = {code: os.path.join(folder, f"{bench}_c{code}.dat") for code in frames.LINEARITY_CODES}
+    frame_figures(bench, paths, folder, vdd)
+
+
+def frame_figures(bench, paths, folder, vdd):
     levels = {}
     rows = []
     for code in frames.LINEARITY_CODES:
-        record = read_wrdata(os.path.join(folder, f"{bench}_c{code}.dat"), FRAME_COLUMNS)
+        record = read_wrdata(paths[code], FRAME_COLUMNS)
         level, current, resistance, length = frame_level(record, vdd)
         levels[code] = level
         rows.append([code, level * 1e3, current * 1e9, resistance / 1e6, length * 1e6])
