@@ -19,9 +19,9 @@ frame_slow: jt_dac frame average in slow mode at one code
 
 vdd vdd 0 {vdd}
 
-* reference current sink, 100 nA with 10 GOhm and 1 pF of pin and wiring
+* reference current sink, 100 nA with 1 GOhm and 1 pF of pin and wiring
 iref iref 0 100n
-riref iref 0 10g
+riref iref 0 1g
 ciref iref 0 1p
 
 * reset, enable, mode and code through 10k with 10 ns edges
