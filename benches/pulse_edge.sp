@@ -19,7 +19,7 @@ vd dr vss pwl(0 0 0.9u 0 0.91u {vdd} 1.7u {vdd} 1.71u 0
 + 13.7u 0 13.71u {vdd} 18.5u {vdd} 18.51u 0)
 rd dr d 10k
 
-xmir iref vbp vcasc s vdd vss jt_mirror
+xmir iref vcasc s vdd vss jt_mirror
 xff d ck q vdd vss jt_pulse_ff
 xdut q s p vcasc vdd vss jt_switch
 xload p vss jt_load

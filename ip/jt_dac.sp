@@ -1,8 +1,8 @@
 .subckt jt_dac IREF EN SLOW RST_N B7 B6 B5 B4 B3 B2 B1 B0 VOUT FRAME LOAD VDD VSS
 
 * reference, cascode bias and starving biases
-xmir IREF vbp vcasc s VDD VSS jt_mirror
-xbias vbp vrp vrn vlp vln SLOW VDD VSS jt_bias
+xmir IREF vcasc s VDD VSS jt_mirror
+xbias IREF vrp vrn vlp vln SLOW VDD VSS jt_bias
 
 * clock and divider
 xring EN vrp vrn clk VDD VSS jt_ring
@@ -19,7 +19,6 @@ xfilt p VOUT SLOW EN VDD VSS jt_filter
 
 * estimated wire loads until the blocks are drawn
 * the bias lines and the clock cross the whole core, about 200 um each
-cw_vbp vbp VSS 3f
 cw_vcasc vcasc VSS 3f
 cw_vrp vrp VSS 3f
 cw_vrn vrn VSS 3f

@@ -32,20 +32,39 @@ IREF ─► jt_mirror ──S──► jt_switch ──P──► jt_load (4 MOh
 
 The benches run ngspice on one thread with the KLU solver, the trapezoidal
 method, reltol 1e-4 and chgtol 1e-16 (see doc/failures/simulator_tolerance.rst).
-jt_dac holds CPU_DEVICES MOS devices. Measured on this 8-core machine:
+jt_dac holds 444 MOS devices (224 of them in the divider), 12 rhigh and 11 cap_cmim.
+Measured on this 8-core machine:
 
-CPU-TABLE
+| run | CPU time | source |
+|---|---|---|
+| 15 slots of jt_dac, fast mode, tt, code 128, one thread | 72 s (4.8 s a slot, 9145 time points, 3.7 Newton iterations each) | schematic, a short deck outside sign-off |
+| one two-frame fast-mode transient (522 slots), projected | about 42 min | from the line above |
+| frame_fast at tt, six codes side by side | FRAME-FAST-TIME | schematic, CI-RUN |
+| whole CI run | CI-TIME | CI-RUN |
 
 A frame_fast or frame_slow run is six such transients and a ripple run three
 frames, so a sweep of the three corners and five mismatch samples of both speeds
-is about 100 transients, or CPU_SWEEP hours of CPU: far beyond CI's budget.
+is about 100 transients, or about 80 hours of CPU: far beyond CI's budget.
 CI therefore runs frame_fast and ripple at the nominal typical corner only,
 frame_fast's six codes side by side on six cores; the other corners, the
 mismatch samples and frame_slow run with `make long` and stay in the pending
 list until they have. The levers tried on the transient's CPU time and what
 each gained are in the table below.
 
-LEVER-TABLE
+| lever | result on a run of 12 to 15 slots of jt_dac at tt, fast mode |
+|---|---|
+| reltol 1e-3 with chgtol 1e-16, trapezoidal or gear, with or without KLU | stopped with "timestep too small" at the reset release or the first clock edge; no usable gain |
+| chgtol 1e-15 with reltol 1e-4 | stopped at the reset release |
+| a 2 ns or 5 ns maximum step with reltol 1e-3 | stopped at the first clock edge |
+| KLU in place of the sparse solver (reltol 1e-4, chgtol 1e-16) | 48.5 s against 54.7 s, 11 % less, and fewer stops |
+| trapezoidal in place of gear (reltol 1e-4, chgtol 1e-16) | 58.6 s against 80.4 s, 27 % less |
+| maximum step 50 ns in place of 20 ns | 75.9 s against 71.7 s, no gain |
+| fight-free reset in jt_tff (4 more devices a cell) | the divider's operating point converges under reset; no speed change measured |
+| first ripple run one frame instead of two | one frame less a ripple run |
+| device count, edge sharpness | not tried beyond the first cut |
+
+The KLU and method comparisons ran with ngspice's default thread count, the
+others on one thread, all at tt on the schematic.
 
 ## Use
 
