@@ -9,6 +9,9 @@ at ff_hot) or later, whatever the solver options. A device held at zero drain
 to source voltage, whose source and drain swap as the gate line is kicked, gives
 Newton a derivative that jumps at every swap.
 
-IREF is now the mirror's gate line and the cell has no VBP port; jt_dac feeds
-jt_bias's VBP input from the IREF net. The run that stopped at 2.27 us ran
-through with the same options.
+Joining the gates to the IREF net directly removed the stop at 2.27 us, but
+then the operating point failed at codes 127 and 128 and in the start-up and
+power benches. The gate line is now strapped to the IREF pin by a 2 um rhigh
+(about 6 kOhm, no current), and the cell has no VBP port; jt_dac feeds jt_bias's
+VBP input from the IREF net. Both the code-255 run and the code-128 operating
+point then ran through with the same options.
