@@ -1,8 +1,9 @@
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK := ihp-sg13g2
 
-.PHONY: all venv test typical signoff long clean
+.PHONY: all venv test typical cpu convergence signoff long clean
 
 all: venv
 
@@ -19,11 +20,20 @@ test: venv
 typical: venv
 	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt
 
+cpu: venv
+	python3 scripts/cpu.py
+
+# the block benches by default; BENCHES="frame_fast" adds a whole-circuit run
+BENCHES ?= pulse_edge ring divider decode_timing
+convergence: venv
+	python3 scripts/convergence.py $(BENCHES)
+
 signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# the runs that CI refuses, one bench run at a time, at most six ngspice at once
 long: venv
-	JT_LONG=1 signoff run signoff/jolt_trickle.toml --only spec
+	JT_LONG=1 JT_JOBS=6 signoff sim signoff/jolt_trickle.toml frame_fast frame_slow ripple -j 1 --out build/long
 
 clean:
 	rm -rf build

@@ -1,5 +1,11 @@
 pulse edge error of the output path
 
+.include ip/jt_pulse_ff.sp
+.include ip/jt_switch.sp
+.include ip/jt_mirror.sp
+.include ip/jt_load.sp
+.include ip/jt_filter.sp
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -7,31 +13,30 @@ vss vss 0 0
 iref iref vss 100n
 riref iref vss 10g
 
-* ring clock, falling edges at 0.4 us + k x 0.8 us
-vck ckr vss pulse({vdd} 0 0.4u 10n 10n 0.39u 0.8u)
-rck ckr ck 10k
+* ring clock, 2 ns edges, falling at 0.4 us + k x 0.8 us
+vck ckr vss pulse({vdd} 0 0.4u 2n 2n 0.398u 0.8u)
+rck ckr ck 1k
 
-* decoder output, changes 100 ns after the rising clock edge
+* complement of the rate multiplier's sum, changing 100 ns after the rising clock edge
 * pulses: conditioning, isolated, merged, long, each 4 slots apart
-vd dr vss pwl(0 0 0.9u 0 0.91u {vdd} 1.7u {vdd} 1.71u 0
-+ 4.9u 0 4.91u {vdd} 5.7u {vdd} 5.71u 0
-+ 8.9u 0 8.91u {vdd} 10.5u {vdd} 10.51u 0
-+ 13.7u 0 13.71u {vdd} 18.5u {vdd} 18.51u 0)
-rd dr d 10k
+vd dr vss pwl(0 {vdd} 0.9u {vdd} 0.91u 0 1.7u 0 1.71u {vdd}
++ 4.9u {vdd} 4.91u 0 5.7u 0 5.71u {vdd}
++ 8.9u {vdd} 8.91u 0 10.5u 0 10.51u {vdd}
++ 13.7u {vdd} 13.71u 0 18.5u 0 18.51u {vdd})
+rd dr sumb 10k
 
 xmir iref vcasc s vdd vss jt_mirror
-xff d ck q vdd vss jt_pulse_ff
+xff sumb ck q vdd vss jt_pulse_ff
 xdut q s p vcasc vdd vss jt_switch
 xload p vss jt_load
 xfil p vout vss vdd vdd vss jt_filter
 cout vout vss 100f
+cq q vss 1f
 
-* start the flip-flop at q = 0 and the filter near the top of its range
-.ic v(xff.s1)={vdd} v(xff.m1)=0 v(p)=0.45 v(xfil.p1)=0.45 v(xfil.n1)=0.45 v(xfil.n2)=0.45 v(xfil.n3)=0.45 v(vout)=0.45
-* the default chgtol of 10 fC leaves minimum-size nodes without a truncation-error check,
-* so latches could flip within one long step
-.option method=gear reltol=1e-4 chgtol=1e-16
-.save v(vdd) v(s) v(p) @n.xdut.xmcl.nsg13_lv_pmos[ids]
+* latch starts at q = 0, filter near the top of its range
+.ic v(q)=0 v(p)=0.45 v(xfil.p1)=0.45 v(xfil.n1)=0.45 v(xfil.n2)=0.45 v(xfil.n3)=0.45 v(vout)=0.45
+.save v(vdd) v(s) v(p) v(q) v(ck) v(xff.qb) v(xff.ckb) v(xff.ip) v(xff.in) v(xff.kp) v(xff.kn)
++ v(xdut.gl) v(xdut.gd) v(xdut.qb) v(xdut.cl) v(xdut.cd) @n.xdut.xmcl.nsg13_lv_pmos[ids]
 
 .control
 tran 1n 19u
@@ -54,9 +59,20 @@ meas tran smax max v(s) from=5.0u to=12.405u
 meas tran smin min v(s) from=5.0u to=12.405u
 let sstep = max(smax - s0, s0 - smin)*1000
 
+* worst excursion of a latch or driver node beyond the rails
+let vtop = v(vdd)[0]
+let beyond = 0
+foreach node q xff.qb xff.ckb xff.ip xff.in xff.kp xff.kn xdut.gl xdut.gd xdut.qb
+  meas tran hi max v($node) from=1u to=19u
+  meas tran lo min v($node) from=1u to=19u
+  let beyond = max(beyond, max(hi - vtop, -lo))
+end
+let beyond_mv = beyond*1000
+
 echo "dt_isolated_ns = $&dt1"
 echo "dt_merged_ns = $&dt2"
 echo "i_load_na = $&ina"
 echo "s_step_mv = $&sstep"
+echo "rail_excursion_mv = $&beyond_mv"
 .endc
 .end

@@ -1,74 +1,25 @@
-startup: ring start after enable in both speeds, jt_dac at code 128
+startup: ring start after enable, jt_dac at code 128, one speed a run
 .include ip/jt_divider.sp
 .include ip/jt_decode.sp
 .include ip/jt_dac.sp
 
-.param slow=0 code=128 vstart=0.2
+.param slow=0 code=128
+.param vstart=0.2
 .param b7={floor(code/128)} b6={floor(code/64)-2*floor(code/128)} b5={floor(code/32)-2*floor(code/64)}
 .param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
-vdd vdd 0 {vdd}
+* enable at 4 us, then about 75 slots of the typical corner in either speed
+.csparam twin={64u + 190u*slow}
 
-* reference current sink, 100 nA with 1 GOhm and 1 pF of pin and wiring
-iref iref 0 100n
-riref iref 0 1g
-ciref iref 0 1p
-
-* reset, enable, mode and code through 10k with 10 ns edges
-vrst rst_s 0 pwl(0 0 1u 0 1.01u {vdd})
-rrst rst_s rst_n 10k
-ven en_s 0 pwl(0 0 2u 0 2.01u {vdd})
-ren en_s en 10k
-vslow slow_s 0 {slow*vdd}
-rslow slow_s slow 10k
-vb7 b7_s 0 {b7*vdd}
-rb7 b7_s b7 10k
-vb6 b6_s 0 {b6*vdd}
-rb6 b6_s b6 10k
-vb5 b5_s 0 {b5*vdd}
-rb5 b5_s b5 10k
-vb4 b4_s 0 {b4*vdd}
-rb4 b4_s b4 10k
-vb3 b3_s 0 {b3*vdd}
-rb3 b3_s b3 10k
-vb2 b2_s 0 {b2*vdd}
-rb2 b2_s b2 10k
-vb1 b1_s 0 {b1*vdd}
-rb1 b1_s b1 10k
-vb0 b0_s 0 {b0*vdd}
-rb0 b0_s b0 10k
-
-xdut iref en slow rst_n b7 b6 b5 b4 b3 b2 b1 b0 vout frame load vdd 0 jt_dac
-
-* comparator input and the register's pins
-cvout vout 0 100f
-cframe frame 0 3f
-cload load 0 3f
-
-* a copy of the load resistor at 0.4 V gives R_L's value at this corner
-vfix rf 0 0.4
-xrfix rf 0 jt_load
-
-* filter at the code's nominal level, pulse flip-flop at Q = 0 since it has no reset
-.ic v(xdut.xdec.xpff.m1)=0 v(xdut.xdec.xpff.s1)={vdd} v(xdut.p)={vstart} v(vout)={vstart}
-+ v(xdut.xfilt.p1)={vstart} v(xdut.xfilt.n1)={vstart} v(xdut.xfilt.n2)={vstart} v(xdut.xfilt.n3)={vstart}
+.include benches/jt_dac_stimulus.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(xdut.clk)
-
-* about 50 slots of the typical corner in each speed
-tran 20n 42u
+tran 10n $&twin 0 10n
 let clk = v(xdut.clk)
-wrdata startup_fast.dat clk v(en)
-destroy all
-
-alterparam slow = 1
-reset
-tran 50n 162u
-let clk = v(xdut.clk)
-wrdata startup_slow.dat clk v(en)
+wrdata startup.dat clk v(en)
 .endc
 .end

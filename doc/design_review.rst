@@ -29,8 +29,13 @@ the coverage column names the simulation that later exercises the fix.
      - A retiming flip-flop with a starved output stage gives a per-pulse width error of 7.5 to 9.7 ns
        (one sigma) under mismatch, about 1.5 LSB of INL at code 128.
      - serious
-     - Both pulse edges come from one full-strength flip-flop on the sharpened clock, with a starved
-       taper at its data input. The per-pulse error dt is budgeted at 1.5 ns at every corner.
+     - Both pulse edges come from one full-strength storage element on the sharpened clock. The per-pulse
+       error dt is budgeted at 1.5 ns at every corner. As built, the element is one latch that is
+       transparent while CLK is low (jt_pulse_ff), and it has no taper at its input. It acts as a
+       flip-flop on CLK's falling edge only because the decoder's sum gate moves only while CLK is high
+       (decode_timing prints this hold margin as t_hold_ns). The latch's input stack is cut off by its
+       clock devices while the sum gate ramps, so the ramp makes neither crowbar current nor a slow
+       edge on the output. This departs from the plan, and it is listed here for the next review.
      - pulse_edge bench; rows linearity_fast_mismatch, linearity_slow_mismatch, model_agreement
    * - DR3
      - Full-strength gates on starved ramps draw 165 to 330 nA of crowbar current, and register flops
@@ -111,3 +116,75 @@ of the pending list until a bench shows each one.
      - serious
      - To be specified with a leakage bench at ff_hot and a refresh interval for the host.
      - not built yet (hold bench); listed in the pending list
+
+Review of the first landing
+---------------------------
+
+The first circuit was reviewed after it landed. The findings L1 to L8 are
+answered as follows. A figure named here comes from the run that the last
+column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - L1
+     - A two-frame fast transient of jt_dac cost about 42 CPU minutes (4.8 s a slot, 444 MOS), so
+       about 100 transients of the locked rows need some 85 core-hours.
+     - fatal
+     - Device count cut to 336 MOS: a ratioed 21-device jt_tff, one complex sum gate in jt_decode, a
+       12-device pulse latch, a smaller bias. Solver options tried and measured (README, CPU table).
+       The slot still costs 2.8 to 3.0 CPU s, against the 1.6 s target: points a slot did not fall.
+     - ``make cpu``; CPU table in the README
+   * - L2
+     - Shared starved rails in jt_tff and jt_decode droop with each toggle, and a lone jt_tff
+       stopped at its first clock edge.
+     - serious
+     - A starving device per gate: each latch side of jt_tff has its own header, and each starved gate
+       of jt_decode (sum gate, all-ones NAND, TC NOR) has its own device. No rail is shared, so there
+       is no droop to print.
+     - divider bench (count_errors, t_q7_ns) and decode_timing at the corners
+   * - L3
+     - Figures were not shown to hold with tighter solver tolerances.
+     - serious
+     - ``make convergence`` reruns the sign-off figures with reltol and chgtol four times tighter and
+       writes doc/convergence.rst.
+     - doc/convergence.rst, where it has been run; otherwise listed in the pending list
+   * - L4
+     - Stray pulses of 1.42 slots from the pulse flip-flop's slave gave code 128 +0.42 LSB and code 127
+       +7.1 LSB.
+     - fatal
+     - jt_pulse_ff is a latch with a clocked-inverter input and a clocked keeper, so nothing reaches
+       its storage node while it is opaque (doc/failures/pulse_latch_stray_pulses.rst).
+     - frame_fast's stray_pulses and slot_count_errors, held to zero by the rows stray_pulses_fast and
+       on_slots_fast
+   * - L5
+     - CI never reached the corners.
+     - serious
+     - Not yet fixed: at 2.8 CPU s a slot, frame_fast at ss_cold and ff_hot does not fit in CI beside
+       the typical runs. Those runs are refused with their arithmetic and stay in the pending list.
+     - the pending list; CI's log
+   * - L6
+     - Bench windows fixed in time broke where the ring is slow.
+     - moderate
+     - The ring bench counts its windows in its own periods. The whole-circuit benches time the slot
+       from CLK edges 10 to 26, or from whole frames, and run to the third FRAME edge. startup keeps
+       fixed windows of about 70 typical slots.
+     - ring, frame_fast, frame_slow, ripple and power benches; the crossings are not yet recorded
+   * - L7
+     - decode_timing cost ten CPU minutes at tt and stopped at ss_cold.
+     - moderate
+     - Shortened to nine clocks with three decoders, the bias on its own supply and rshunt for the
+       operating point.
+     - decode_timing's CPU time in the README
+   * - L8
+     - The mirror's gate tie through rhigh added a singular node, and operating points failed.
+     - minor
+     - The mirror's gates are on the IREF net, and every whole-circuit transient starts from a supply
+       ramp under reset, with the filter nodes set by .ic.
+     - startup and power benches

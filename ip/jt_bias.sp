@@ -1,76 +1,53 @@
 .subckt jt_bias VBP VRP VRN VLP VLN SLOW VDD VSS
 
-* speed select, static input
-xmsn slowb SLOW VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsp slowb SLOW VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* widlar input, copies of iref, about 20 nA
+* the narrow legs track the corners' currents in the same sense as I_T, which keeps
+* the log term flatter and widens I_T's spread toward that of U_T / R_T
+* slow mode opens the three-finger leg, so I_W falls by exactly four
+xmwa wg VBP VDD VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmwb wg VBP wb VDD sg13_lv_pmos w=0.45u l=40u ng=3 as=0.153p ad=0.153p ps=2.94u pd=2.94u
+xmks wb SLOW VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* widlar input, four copies of iref at about 9 nA a leg
-* three legs open in slow mode, so the log term keeps its value when R_T is stretched
-xmw1 wg VBP VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmw2 wg VBP ws2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmw3 wg VBP ws3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmw4 wg VBP ws4 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* long switches keep the open legs' leakage out of I_W at ff_hot
-xmk2 ws2 SLOW VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmk3 ws3 SLOW VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmk4 ws4 SLOW VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* widlar pair, 1:6 by fingers
+xmd wg wg VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmof df wg rf VSS sg13_lv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+xmos ds wg rs VSS sg13_lv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
 
-* widlar pair 1:4, weak inversion, large area against offset
-xm1 wg wg VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* one output device a speed, selected at its drain, because an nmos shorting
-* rhigh segments near VSS leaks a nanoampere at ff_hot
-xm2f df wg rtf VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2s ds wg rt VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmdf df SLOW VRP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmds ds slowb VRP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* speed select at the drains, next to VRP, where an open switch does not leak
+xmsf VRP SLOW df VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmss VRP SLOW ds VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* widlar resistor, filter width, 2.07 Mohm a segment
-* fast mode uses the lower two segments, slow mode all eight, so I_T falls by four
-xrt0 rt rt0 VSS rhigh w=0.5u l=700u b=0
-xrt1 rt0 rt1 VSS rhigh w=0.5u l=700u b=0
-xrt2 rt1 rt2 VSS rhigh w=0.5u l=700u b=0
-xrt3 rt2 rt3 VSS rhigh w=0.5u l=700u b=0
-xrt4 rt3 rt4 VSS rhigh w=0.5u l=700u b=0
-xrt5 rt4 rtf VSS rhigh w=0.5u l=700u b=0
-xrt6 rtf rt6 VSS rhigh w=0.5u l=700u b=0
-xrt7 rt6 VSS VSS rhigh w=0.5u l=700u b=0
+* R_T, filter width, 4.1 Mohm a segment, four segments in slow mode
+* each speed has its own chain, because a chain tapped for fast mode drags its
+* idle upper segments along and slows the start-up by their RC
+xrf rf VSS VSS rhigh w=0.5u l=1400u
+xrs1 r1 VSS VSS rhigh w=0.5u l=1400u
+xrs2 r2 r1 VSS rhigh w=0.5u l=1400u
+xrs3 r3 r2 VSS rhigh w=0.5u l=1400u
+xrs4 rs r3 VSS rhigh w=0.5u l=1400u
 
-* ring pmos line, I_T into two stacked units
-xmrp1 rp1 VRP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrp2 VRP VRP rp1 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcrp VRP VDD cap_cmim w=26u l=26u
+* ring lines, about 31 nA a unit at tt in fast mode
+* diodes are stacks of the ring's own units, so the unit ratios hold at every corner
+* line capacitors go to the far rail: the lines start fully on at power-up and settle
+* from above in a few microseconds instead of charging from zero
+xmrp1 VRP VRP rp VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrp2 rp VRP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcrp VRP VSS cap_cmim w=15u l=15u
+xmrc VRN VRP VDD VDD sg13_lv_pmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrn1 VRN VRN rn VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrn2 rn VRN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcrn VRN VDD cap_cmim w=15u l=15u
 
-* ring nmos line, I_T/2 into four stacked ring units (0.15u x 10u)
-* the long unit keeps VRN above 4 U_T at ff_hot, so the diode stays saturated
-xmrn1 rn1 VRP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrn2 rn2 VRP rn1 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrn3 rn3 VRP rn2 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrn4 VRN VRP rn3 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrn5 VRN VRN rn5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrn6 rn5 VRN rn6 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrn7 rn6 VRN rn7 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrn8 rn7 VRN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcrn VRN VSS cap_cmim w=26u l=26u
-
-* logic nmos line, I_T/2 into three stacked units
-* three rather than four because a unit at half supply gains a third from DIBL
-xmln1 ln1 VRP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln2 ln2 VRP ln1 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln3 ln3 VRP ln2 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln4 VLN VRP ln3 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln5 VLN VLN ln5 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln6 ln5 VLN ln6 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmln7 ln6 VLN VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcln VLN VSS cap_cmim w=52u l=52u
-
-* logic pmos line
-xmlp1 lp1 VLN VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp2 lp2 VLN lp1 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp3 VLP VLN lp2 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp4 VLP VLP lp4 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp5 lp4 VLP lp5 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp6 lp5 VLP lp6 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmlp7 lp6 VLP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclp VLP VDD cap_cmim w=52u l=52u
+* logic lines, about 40 nA a unit at tt in fast mode
+* VLP is fed from VRN rather than from VLN, whose diode leaves saturation at ff_hot
+* in slow mode
+xmlc VLN VRP VDD VDD sg13_lv_pmos w=0.3u l=2.72u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmln1 VLN VLN ln VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmln2 ln VLN VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcln VLN VDD cap_cmim w=20u l=20u
+xmpc1 VLP VRN lp VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpc2 lp VRN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmlp VLP VLP VDD VDD sg13_lv_pmos w=0.3u l=3.1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclp VLP VSS cap_cmim w=20u l=20u
 
 .ends jt_bias

@@ -1,19 +1,15 @@
 """Frame benches that run one ngspice transient for each code, side by side.
 
 Run from the project's root as `python3 -m measure.bench frame_fast` (or
-frame_slow) in place of a deck: sign-off sets SIGNOFF_HEADER, SIGNOFF_NETLIST
-and SIGNOFF_DIR. The deck benches/BENCH.sp holds one code; it is copied once
-for each code of the linearity set with that code's value, and the copies run
-as separate single-threaded ngspice processes in folders of their own.
+frame_slow or ripple) in place of a deck: sign-off sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. The deck benches/BENCH.sp holds one code; it
+is copied once for each code of the linearity set with that code's value, and
+the copies run as separate single-threaded ngspice processes in folders of
+their own. The ripple bench runs its deck, which holds two dependent
+transients, as one process.
 
-The ripple bench runs its deck, which holds two dependent transients, as one
-process.
-
-A frame of jt_dac in fast mode takes about 20 minutes of CPU, so a corner or
-mismatch sweep does not fit in CI. Only frame_fast and ripple at the nominal
-typical corner run there. The other corners, the mismatch samples and every
-frame_slow run need JT_LONG=1 (`make long`), and without it they fail with
-that reason.
+Runs that do not fit CI's time are refused with their arithmetic unless
+JT_LONG=1 is set (`make long`).
 """
 
 import os
@@ -25,75 +21,157 @@ from measure import frames, post
 from measure.records import RecordError
 
 CODE_LINE = re.compile(r"^\.param slow=(\d) code=\d+$", re.MULTILINE)
-INCLUDE_LINE = re.compile(r"^\.include (ip/\S+)$", re.MULTILINE)
+INCLUDE_LINE = re.compile(r"^\.include ((?:ip|benches)/\S+)$", re.MULTILINE)
 FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.* failed!)", re.MULTILINE)
+
+
+# CPU minutes of one transient at tt on this 8-core machine, fully loaded: frame_fast and
+# power measured (27 to 28 min fast, 33 min slow), ripple the mean of its two runs
+# of one and two frames, and the runs that CI holds
+CPU_MINUTES = {"frame_fast": 28, "frame_slow": 33, "ripple": 21, "power": 30}
+TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 2, "power": 2}
+IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("power", "tt")}
 
 
 class BenchError(Exception):
     pass
 
 
-def deck_for_code(template, code, root, header, netlist):
+def deck_for_code(template, code, root, header, netlist, slow=None):
+    """The deck with its code, and its speed where slow is given (0 or 1)."""
     title, body = template.split("\n", 1)
     if not CODE_LINE.search(body):
         raise BenchError("the deck has no '.param slow=N code=N' line")
-    body = CODE_LINE.sub(lambda match: f".param slow={match.group(1)} code={code}", body, count=1)
+    body = CODE_LINE.sub(
+        lambda match: f".param slow={match.group(1) if slow is None else slow} code={code}", body, count=1
+    )
     body = INCLUDE_LINE.sub(lambda match: f".include {os.path.join(root, match.group(1))}", body)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def start(work, deck):
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(work, "run.log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(work, status, usage, label):
+    """Failure reason of an ended run, or None; prints its CPU time."""
+    print(f"# {label}: {usage.ru_utime + usage.ru_stime:.0f} CPU s")
+    with open(os.path.join(work, "run.log")) as handle:
+        text = handle.read()
+    stops = [line for line in text.splitlines() if STOP_REASON in line]
+    found = FAILURE.search(text)
+    code = os.waitstatus_to_exitcode(status)
+    if stops:
+        return stops[0].strip()
+    if code != 0 or found:
+        return found.group(0).strip() if found else f"ngspice exit {code}"
+    return None
+
+
 def run_codes(bench, codes, folder, root, header, netlist, jobs):
+    runs = [(f"c{code}", f"code {code}", code, None) for code in codes]
+    run_decks(bench, runs, folder, root, header, netlist, jobs)
+
+
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
+STOP_REASON = "Timestep too small"
+RETRY_STEP = 0.7
+
+
+def with_step_scaled(deck, factor):
+    """The deck with the print and maximum steps of every tran line scaled by factor."""
+    def scaled(match):
+        step = f"{float(match.group(1).replace('n', 'e-9')) * factor:.4g}"
+        maximum = f"{float(match.group(3).replace('n', 'e-9')) * factor:.4g}"
+        return f"tran {step} {match.group(2)} 0 {maximum}"
+
+    if not TRAN_LINE.search(deck):
+        raise BenchError("the deck has no 'tran STEP STOP 0 MAXSTEP' line")
+    return TRAN_LINE.sub(scaled, deck)
+
+
+def run_decks(bench, runs, folder, root, header, netlist, jobs):
+    """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
+
+    A run that ngspice stops with "timestep too small" (doc/failures/simulator_tolerance.rst)
+    is run once more with its maximum step times RETRY_STEP; the stopped run's log is kept
+    as stopped.log and the retry is printed. A second stop fails the bench.
+    """
     with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
         template = handle.read()
 
-    pending = list(codes)
+    pending = [(run, 0) for run in runs]
     running = {}
     failures = []
     while pending or running:
         while pending and len(running) < jobs:
-            code = pending.pop(0)
-            work = os.path.join(folder, f"c{code}")
-            os.makedirs(work, exist_ok=True)
-            with open(os.path.join(work, "run.sp"), "w") as handle:
-                handle.write(deck_for_code(template, code, root, header, netlist))
-            log = open(os.path.join(work, "run.log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-            running[process] = (code, work, log)
-        process = next(iter(running))
-        for candidate in running:
-            if candidate.poll() is not None:
-                process = candidate
-                break
-        process.wait()
-        code, work, log = running.pop(process)
-        log.close()
-        with open(os.path.join(work, "run.log")) as handle:
-            text = handle.read()
-        found = FAILURE.search(text)
-        if process.returncode != 0 or found:
-            reason = found.group(0).strip() if found else f"ngspice exit {process.returncode}"
-            failures.append(f"code {code}: {reason}")
+            (name, label, code, slow), attempt = pending.pop(0)
+            work = os.path.join(folder, name)
+            deck = deck_for_code(template, code, root, header, netlist, slow)
+            if attempt:
+                deck = with_step_scaled(deck, RETRY_STEP)
+            process = start(work, deck)
+            running[process.pid] = ((name, label, code, slow), attempt, work)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        run, attempt, work = running.pop(pid)
+        label = run[1]
+        reason = finish(work, status, usage, label if not attempt else f"{label}, retry")
+        if reason and STOP_REASON in reason and not attempt:
+            os.replace(os.path.join(work, "run.log"), os.path.join(work, "stopped.log"))
+            print(f"# {label}: {reason}; run again with the maximum step times {RETRY_STEP}")
+            pending.append((run, 1))
+        elif reason:
+            failures.append(f"{label}: {reason}")
     if failures:
         raise BenchError("; ".join(failures))
 
 
-def run_deck(bench, folder, root, header, netlist):
-    with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    body = INCLUDE_LINE.sub(lambda match: f".include {os.path.join(root, match.group(1))}", body)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as handle:
-        found = FAILURE.search(handle.read())
-    if process.returncode != 0 or found:
-        raise BenchError(found.group(0).strip() if found else f"ngspice exit {process.returncode}")
+def startup_bench(folder, root, header, netlist, vdd):
+    """Ring start after enable in both speeds, two runs side by side."""
+    runs = [(speed, f"{speed} mode", 128, slow) for speed, slow in (("fast", 0), ("slow", 1))]
+    run_decks("startup", runs, folder, root, header, netlist, 2)
+    post.startup_bench(folder, vdd)
+
+
+POWER_LINE = re.compile(r"^power_uw = (\S+)$", re.MULTILINE)
+
+
+def power_bench(folder, root, header, netlist):
+    """Supply power of code 128 in both speeds, two runs side by side."""
+    speeds = (("fast", 0), ("slow", 1))
+    runs = [(speed, f"{speed} mode", 128, slow) for speed, slow in speeds]
+    run_decks("power", runs, folder, root, header, netlist, 2)
+    for speed, _ in speeds:
+        with open(os.path.join(folder, speed, "run.log")) as handle:
+            found = POWER_LINE.findall(handle.read())
+        if len(found) != 1:
+            raise BenchError(f"{speed} mode: {len(found)} 'power_uw' lines in its log, 1 expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BenchError(f"{speed} mode: unreadable power '{found[0]}'") from None
+        print(f"{speed}_uw = {value:.5g}")
+
+
+def refusal(bench, corner, seed):
+    """None where a run fits CI's time, else one line with its arithmetic."""
+    if (bench, corner) in IN_CI and not seed:
+        return None
+    where = f"mismatch sample {seed}" if seed else f"corner {corner}"
+    runs, minutes = TRANSIENTS[bench], CPU_MINUTES[bench]
+    return (f"not run in CI at {where}: {runs} transients x {minutes} CPU min = {runs * minutes} CPU min "
+            f"beside the rest of CI's runs; run with JT_LONG=1 (make long)")
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("frame_fast", "frame_slow", "ripple"):
-        raise SystemExit("usage: python3 -m measure.bench frame_fast|frame_slow|ripple")
+    if len(arguments) != 1 or arguments[0] not in ("frame_fast", "frame_slow", "ripple", "power", "startup"):
+        raise SystemExit("usage: python3 -m measure.bench frame_fast|frame_slow|ripple|power|startup")
     bench = arguments[0]
     root = os.getcwd()
     try:
@@ -102,16 +180,18 @@ def main(arguments):
         netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
-        if os.environ.get("JT_LONG") != "1":
-            if bench == "frame_slow":
-                raise BenchError("not run in CI: six slow-mode transients of about an hour of CPU each; run with JT_LONG=1")
-            if corner != "tt" or seed:
-                where = f"mismatch sample {seed}" if seed else f"corner {corner}"
-                length = "three frames" if bench == "ripple" else "six transients of two frames"
-                raise BenchError(f"not run in CI at {where}: {length} of about 20 CPU minutes a frame; run with JT_LONG=1")
+        refused = refusal(bench, corner, seed) if bench != "startup" else None
+        if refused and os.environ.get("JT_LONG") != "1":
+            raise BenchError(refused)
+        if bench == "startup":
+            startup_bench(folder, root, header, netlist, vdd)
+            return 0
+        if bench == "power":
+            power_bench(folder, root, header, netlist)
+            return 0
         if bench == "ripple":
-            run_deck(bench, folder, root, header, netlist)
-            post.ripple_bench(folder, vdd)
+            run_decks(bench, [("run", "code 127", 127, None)], folder, root, header, netlist, 1)
+            post.ripple_bench(os.path.join(folder, "run"), vdd)
             return 0
         jobs = int(os.environ.get("JT_JOBS", "6"))
         run_codes(bench, frames.LINEARITY_CODES, folder, root, header, netlist, jobs)

@@ -38,6 +38,11 @@ def rising_edges(time, signal, low, high):
     return np.array(edges)
 
 
+def falling_edges(time, signal, low, high):
+    """Times at which signal falls through the middle of [low, high], as rising_edges does for rises."""
+    return rising_edges(time, -signal, -high, -low)
+
+
 def window_mean(time, signal, start, stop):
     """Time average of signal over [start, stop], trapezoidal, with interpolated ends."""
     if not time[0] <= start < stop <= time[-1]:
@@ -121,3 +126,36 @@ def settled_start(time, clock, vdd, enable_time, tolerance=0.02, tail=8):
     if first > len(periods) - tail:
         raise MeasurementError("the clock period has not settled by the end of the record")
     return edges[first] - enable_time, final
+
+
+def pulse_audit(time, current, clock, vdd, start, stop, low=30e-9, high=70e-9, tolerance=3e-9):
+    """On-slots and width errors of the load-current pulses that start in [start, stop).
+
+    Both edges of a pulse follow a falling clock edge of the pulse flip-flop.
+    A pulse that rises after falling clock edge i and falls after edge j covers
+    j - i slots, and its width error is its width less the time from edge i to
+    edge j, which is the per-pulse error dt. The current is timed where it
+    crosses (low + high) / 2. Returns the on-slots, the number of pulses whose
+    error exceeds tolerance, and the list of errors.
+    """
+    rises = rising_edges(time, current, low, high)
+    falls = falling_edges(time, current, low, high)
+    clock_falls = falling_edges(time, clock, 0.3 * vdd, 0.7 * vdd)
+    starts = rises[(rises >= start) & (rises < stop)]
+    if len(clock_falls) < 2:
+        raise MeasurementError(f"{len(clock_falls)} falling clock edges in the record")
+    on_slots = 0
+    errors = []
+    for rise in starts:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise MeasurementError(f"the pulse rising at {rise:g} s never falls in the record")
+        fall = later[0]
+        first = np.searchsorted(clock_falls, rise, side="right") - 1
+        last = np.searchsorted(clock_falls, fall, side="right") - 1
+        if first < 0:
+            raise MeasurementError(f"no falling clock edge before the pulse at {rise:g} s")
+        on_slots += last - first
+        errors.append((fall - rise) - (clock_falls[last] - clock_falls[first]))
+    stray = sum(1 for error in errors if abs(error) > tolerance)
+    return on_slots, stray, errors

@@ -12,7 +12,7 @@ import sys
 from measure import frames
 from measure.records import RecordError, read_wrdata
 
-FRAME_COLUMNS = ["v(frame)", "iload", "rl"]
+FRAME_COLUMNS = ["v(frame)", "v(xdut.clk)", "iload", "rl"]
 RIPPLE_COLUMNS = ["v(frame)", "v(vout)", "iload", "rl"]
 STARTUP_COLUMNS = ["clk", "v(en)"]
 
@@ -39,22 +39,36 @@ def frame_bench(bench, folder, vdd):
 def frame_figures(bench, paths, folder, vdd):
     levels = {}
     rows = []
+    stray = 0
+    slot_errors = 0
     for code in frames.LINEARITY_CODES:
         record = read_wrdata(paths[code], FRAME_COLUMNS)
         level, current, resistance, length = frame_level(record, vdd)
+        start, stop = frames.frame_window(record["time"], record["v(frame)"], vdd)
+        on_slots, wrong, errors = frames.pulse_audit(
+            record["time"], record["iload"], record["v(xdut.clk)"], vdd, start, stop
+        )
         levels[code] = level
-        rows.append([code, level * 1e3, current * 1e9, resistance / 1e6, length * 1e6])
+        stray += wrong
+        slot_errors += abs(on_slots - code)
+        worst = max((abs(error) for error in errors), default=0.0)
+        rows.append([code, level * 1e3, current * 1e9, resistance / 1e6, length * 1e6, on_slots, wrong, worst * 1e9])
 
     figures = frames.linearity(levels)
     with open(os.path.join(folder, f"{bench}_levels.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "level_mv", "current_na", "rl_mohm", "frame_us"])
+        writer.writerow(["code", "level_mv", "current_na", "rl_mohm", "frame_us", "on_slots", "stray_pulses", "worst_dt_ns"])
         writer.writerows(rows)
-    for code, level_mv, current_na, rl_mohm, frame_us in rows:
-        print(f"# code {code}: {level_mv:.4f} mV, {current_na:.4f} nA, R_L {rl_mohm:.4f} MOhm, frame {frame_us:.2f} us")
+    for code, level_mv, current_na, rl_mohm, frame_us, on_slots, wrong, worst_ns in rows:
+        print(
+            f"# code {code}: {level_mv:.4f} mV, {current_na:.4f} nA, R_L {rl_mohm:.4f} MOhm, "
+            f"frame {frame_us:.2f} us, {on_slots} on-slots, {wrong} stray pulses, worst dt {worst_ns:.3f} ns"
+        )
     print(f"# lsb {figures['lsb_mv']:.5f} mV")
     for name in ("err_lsb", "step_err_lsb", "gain_err_pct"):
         print(f"{name} = {figures[name]:.5g}")
+    print(f"stray_pulses = {stray}")
+    print(f"slot_count_errors = {slot_errors}")
 
 
 def ripple_bench(folder, vdd):
@@ -72,7 +86,7 @@ def ripple_bench(folder, vdd):
 def startup_bench(folder, vdd):
     worst = 0.0
     for speed in ("fast", "slow"):
-        record = read_wrdata(os.path.join(folder, f"startup_{speed}.dat"), STARTUP_COLUMNS)
+        record = read_wrdata(os.path.join(folder, speed, "startup.dat"), STARTUP_COLUMNS)
         enables = frames.rising_edges(record["time"], record["v(en)"], 0.3 * vdd, 0.7 * vdd)
         if len(enables) != 1:
             raise frames.MeasurementError(f"{speed}: {len(enables)} EN rising edges, 1 expected")

@@ -48,3 +48,23 @@ def write_record(path, columns):
         handle.write(" " + " ".join(f"{name:<15s}" for name in names) + "\n")
         for row in data:
             handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def with_clock(time, signals, lead=5e-9, edge=1e-9, slot=SLOT, vdd=VDD):
+    """Resample signals onto a grid that also holds a clock whose falling edges lead each slot start by lead.
+
+    The clock is high in the second half of each slot (as seen from the
+    current's edges), so its falling edges sit lead before the slot starts.
+    Returns the new time grid, the clock and the resampled signals.
+    """
+    count = int(np.ceil(time[-1] / slot)) + 1
+    falls = np.arange(1, count) * slot - lead
+    rises = falls - slot / 2
+    corners = np.sort(np.concatenate([falls, falls + edge, rises, rises + edge]))
+    grid = np.unique(np.concatenate([time, corners[(corners > 0) & (corners < time[-1])]]))
+    level = np.zeros(len(grid))
+    for rise, fall in zip(rises, falls):
+        up = np.clip((grid - rise) / edge, 0, 1)
+        down = np.clip((grid - fall) / edge, 0, 1)
+        level += vdd * (up - down)
+    return grid, level, [np.interp(grid, time, signal) for signal in signals]

@@ -4,6 +4,7 @@ from measure import bench
 
 TEMPLATE = """frame_fast: test deck
 .include ip/jt_dac.sp
+.include benches/jt_dac_stimulus.inc
 .param slow=0 code=128
 .param vstart={code*1.5625e-3}
 .end
@@ -17,6 +18,7 @@ def test_deck_for_code_sets_code_and_paths():
     assert lines[1] == ".include /run/header.spice"
     assert lines[2] == ".include /run/cells.spice"
     assert ".include /root/project/ip/jt_dac.sp" in lines
+    assert ".include /root/project/benches/jt_dac_stimulus.inc" in lines
     assert ".param slow=0 code=127" in lines
     assert ".param slow=0 code=128" not in lines
 
@@ -57,7 +59,9 @@ def test_long_runs_fail_in_ci_with_their_reason(corner, seed, monkeypatch, tmp_p
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.delenv("JT_LONG", raising=False)
     assert bench.main(["frame_fast"]) == 1
-    assert "not run in CI" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "not run in CI" in error
+    assert "transients x" in error and "CPU min" in error
 
 
 def test_slow_frames_fail_in_ci_at_typical_too(monkeypatch, tmp_path, capsys):
@@ -77,3 +81,97 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main(["frame_fast"]) == 1
+
+
+def fake_power_runs(logs):
+    def run_decks(bench_name, runs, folder, root, header, netlist, jobs):
+        assert bench_name == "power"
+        assert [(code, slow) for _, _, code, slow in runs] == [(128, 0), (128, 1)]
+        for name, _, _, _ in runs:
+            (folder / name).mkdir()
+            (folder / name / "run.log").write_text(logs[name])
+
+    return run_decks
+
+
+def test_power_prints_each_speed_from_its_own_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "run_decks", fake_power_runs({"fast": "power_uw = 0.61\n", "slow": "power_uw = 0.33\n"}))
+    bench.power_bench(tmp_path, "/p", "/h", "/n")
+    assert capsys.readouterr().out.splitlines() == ["fast_uw = 0.61", "slow_uw = 0.33"]
+
+
+@pytest.mark.parametrize("slow_log", ["", "power_uw = nan-ish\n", "power_uw = 0.3\npower_uw = 0.4\n"])
+def test_power_without_one_clean_figure_fails(slow_log, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_decks", fake_power_runs({"fast": "power_uw = 0.61\n", "slow": slow_log}))
+    with pytest.raises(bench.BenchError):
+        bench.power_bench(tmp_path, "/p", "/h", "/n")
+
+
+def test_deck_speed_can_be_set():
+    deck = bench.deck_for_code(TEMPLATE, 128, "/p", "/h", "/n", slow=1)
+    assert ".param slow=1 code=128" in deck.splitlines()
+
+
+def test_step_scaling_touches_only_the_steps():
+    deck = "t\ntran 10n 1 0 10n\nlet x = 1\ntran 50n $tstop 0 50n\n"
+    scaled = bench.with_step_scaled(deck, 0.7).splitlines()
+    assert scaled[1] == "tran 7e-09 1 0 7e-09"
+    assert scaled[3] == "tran 3.5e-08 $tstop 0 3.5e-08"
+    assert scaled[2] == "let x = 1"
+
+
+def test_step_scaling_without_tran_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.with_step_scaled("t\ntran 10n 1\n", 0.7)
+
+
+class FakeProcess:
+    def __init__(self, pid):
+        self.pid = pid
+
+
+def fake_ngspice(monkeypatch, tmp_path, logs):
+    """start() and os.wait4 stand-ins: the n-th run writes logs[n] and exits 0."""
+    started = []
+
+    def start(work, deck):
+        import os
+        os.makedirs(work, exist_ok=True)
+        with open(os.path.join(work, "run.log"), "w") as handle:
+            handle.write(logs[len(started)])
+        started.append(deck)
+        return FakeProcess(1000 + len(started))
+
+    class Usage:
+        ru_utime = 1.0
+        ru_stime = 0.0
+
+    queue = []
+    monkeypatch.setattr(bench, "start", lambda work, deck: queue.append(start(work, deck).pid) or FakeProcess(queue[-1]))
+    monkeypatch.setattr(bench.os, "wait4", lambda pid, options: (queue.pop(0), 0, Usage()))
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "power.sp").write_text("power: test\n.param slow=0 code=128\ntran 10n 1 0 10n\n.end\n")
+    return started
+
+
+def test_a_stopped_run_is_retried_once_with_a_smaller_step(monkeypatch, tmp_path, capsys):
+    started = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1e-4\n", "fine\n"])
+    bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+    assert len(started) == 2
+    assert "tran 10n 1 0 10n" in started[0] and "tran 7e-09 1 0 7e-09" in started[1]
+    assert (tmp_path / "out" / "fast" / "stopped.log").exists()
+    assert "run again with the maximum step" in capsys.readouterr().out
+
+
+def test_a_second_stop_fails(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
+    fake_ngspice(monkeypatch, tmp_path, [stop, stop])
+    with pytest.raises(bench.BenchError):
+        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    started = fake_ngspice(monkeypatch, tmp_path, ["Error: no second FRAME edge\n", "fine\n"])
+    with pytest.raises(bench.BenchError):
+        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+    assert len(started) == 1

@@ -156,3 +156,78 @@ def test_settled_start_of_a_drifting_clock_fails():
     time, signal = clock(periods, points=400)
     with pytest.raises(frames.MeasurementError):
         frames.settled_start(time, signal, VDD, 0.5e-6)
+
+
+def audited(codes, which=2):
+    from synthetic import with_clock
+
+    time, frame, load = pulse_train(codes)
+    grid, clock, (frame, load) = with_clock(time, [frame, load])
+    start, stop = frames.frame_window(grid, frame, VDD, which)
+    return grid, clock, frame, load, start, stop
+
+
+@pytest.mark.parametrize("code", [1, 100, 127, 128, 255])
+def test_pulse_audit_counts_the_code_in_on_slots(code):
+    grid, clock, _, load, start, stop = audited([code, code, code])
+    on_slots, stray, errors = frames.pulse_audit(grid, load, clock, VDD, start, stop)
+    assert on_slots == code
+    assert stray == 0
+    assert max(abs(error) for error in errors) < 0.1e-9
+
+
+def test_pulse_audit_of_code_zero_has_no_pulses():
+    grid, clock, _, load, start, stop = audited([0, 0, 0])
+    assert frames.pulse_audit(grid, load, clock, VDD, start, stop) == (0, 0, [])
+
+
+def test_pulse_audit_finds_a_pulse_that_starts_inside_its_slot():
+    # the first-cut fault: a pulse of 1.42 slots that starts 0.58 slot after its clock edge
+    coarse, clock, _, load, start, stop = audited([100, 100, 100])
+    grid = np.union1d(coarse, np.linspace(start + 150 * SLOT, start + 153 * SLOT, 3001))
+    clock, load = np.interp(grid, coarse, clock), np.interp(grid, coarse, load)
+    stray_pulse = (grid > start + 150.58 * SLOT) & (grid < start + 152 * SLOT)
+    load = np.where(stray_pulse, CURRENT, load)
+    on_slots, stray, errors = frames.pulse_audit(grid, load, clock, VDD, start, stop)
+    assert on_slots == 102
+    assert stray == 1
+    assert max(abs(error) for error in errors) == pytest.approx(0.58 * SLOT, rel=0.02)
+
+
+@pytest.mark.parametrize("shift", [4e-9, -4e-9])
+def test_pulse_audit_width_error_in_both_directions(shift):
+    grid, clock, _, load, start, stop = audited([2, 2, 2])
+    # move the fall of every pulse by shift; only errors above 3 ns count
+    falls = frames.falling_edges(grid, load, 30e-9, 70e-9)
+    moved = load.copy()
+    for fall in falls:
+        window = (grid > fall - 0.2 * SLOT) & (grid < fall + 0.2 * SLOT)
+        moved[window] = np.interp(grid[window] - shift, grid, load)
+    on_slots, stray, errors = frames.pulse_audit(grid, moved, clock, VDD, start, stop)
+    assert on_slots == 2
+    assert stray == 1
+    assert errors[0] == pytest.approx(shift, abs=0.2e-9)
+
+
+def test_pulse_audit_against_a_clock_of_twice_the_slot():
+    from synthetic import with_clock
+
+    time, frame, load = pulse_train([3, 3, 3])
+    grid, clock, (frame, load) = with_clock(time, [frame, load], slot=2 * SLOT)
+    start, stop = frames.frame_window(grid, frame, VDD)
+    on_slots, stray, _ = frames.pulse_audit(grid, load, clock, VDD, start, stop)
+    assert on_slots != 3
+    assert stray == 1
+
+
+def test_pulse_audit_of_a_pulse_that_never_falls_fails():
+    grid, clock, _, load, start, stop = audited([0, 0, 0])
+    load = np.where(grid > start + 200 * SLOT, CURRENT, load)
+    with pytest.raises(frames.MeasurementError, match="never falls"):
+        frames.pulse_audit(grid, load, clock, VDD, start, stop)
+
+
+def test_pulse_audit_without_a_clock_fails():
+    grid, _, _, load, start, stop = audited([10, 10, 10])
+    with pytest.raises(frames.MeasurementError, match="clock"):
+        frames.pulse_audit(grid, load, np.zeros_like(grid), VDD, start, stop)

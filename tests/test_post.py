@@ -2,20 +2,24 @@ import numpy as np
 import pytest
 
 from measure import frames, post
-from synthetic import CURRENT, SLOT, VDD, pulse_train, write_record
+from synthetic import CURRENT, SLOT, VDD, pulse_train, with_clock, write_record
 
 RL = 4.0e6
+
+
+def frame_record(path, codes, gain=1.0):
+    time, frame, load = pulse_train(codes)
+    time, clock, (frame, load) = with_clock(time, [frame, load * gain])
+    write_record(
+        path,
+        {"time": time, "v(frame)": frame, "v(xdut.clk)": clock, "iload": load, "rl": np.full_like(time, RL)},
+    )
 
 
 def frame_records(folder, bench, gains=None):
     gains = gains or {}
     for code in frames.LINEARITY_CODES:
-        time, frame, load = pulse_train([code, code, code])
-        load = load * gains.get(code, 1.0)
-        write_record(
-            folder / f"{bench}_c{code}.dat",
-            {"time": time, "v(frame)": frame, "iload": load, "rl": np.full_like(time, RL)},
-        )
+        frame_record(folder / f"{bench}_c{code}.dat", [code, code, code], gains.get(code, 1.0))
 
 
 def figures_of(output):
@@ -38,7 +42,9 @@ def test_frame_bench_of_exact_codes(signoff_env, capsys):
     frame_records(signoff_env, "frame_fast")
     assert post.main(["frame_fast"]) == 0
     values = figures_of(capsys.readouterr().out)
-    assert set(values) == {"err_lsb", "step_err_lsb", "gain_err_pct"}
+    assert set(values) == {"err_lsb", "step_err_lsb", "gain_err_pct", "stray_pulses", "slot_count_errors"}
+    assert values["stray_pulses"] == 0
+    assert values["slot_count_errors"] == 0
     assert values["err_lsb"] == pytest.approx(0, abs=1e-6)
     assert values["step_err_lsb"] == pytest.approx(0, abs=1e-6)
     # 100 nA on 4 MOhm over 256 slots is 1.5625 mV a code
@@ -54,6 +60,16 @@ def test_frame_bench_finds_a_low_code(signoff_env, capsys):
     assert values["step_err_lsb"] == pytest.approx(0.4, rel=1e-3)
 
 
+def test_frame_bench_counts_a_code_that_runs_one_slot_long(signoff_env, capsys):
+    frame_records(signoff_env, "frame_fast")
+    frame_record(signoff_env / "frame_fast_c254.dat", [255, 255, 255])
+    assert post.main(["frame_fast"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["slot_count_errors"] == 1
+    assert values["stray_pulses"] == 0
+    assert values["step_err_lsb"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_frame_bench_with_a_missing_code_fails(signoff_env, capsys):
     frame_records(signoff_env, "frame_fast")
     (signoff_env / "frame_fast_c127.dat").unlink()
@@ -63,11 +79,7 @@ def test_frame_bench_with_a_missing_code_fails(signoff_env, capsys):
 
 def test_frame_bench_without_third_frame_edge_fails(signoff_env, capsys):
     frame_records(signoff_env, "frame_fast")
-    time, frame, load = pulse_train([1, 1])
-    write_record(
-        signoff_env / "frame_fast_c1.dat",
-        {"time": time, "v(frame)": frame, "iload": load, "rl": np.full_like(time, RL)},
-    )
+    frame_record(signoff_env / "frame_fast_c1.dat", [1, 1])
     assert post.main(["frame_fast"]) == 1
     assert "FRAME" in capsys.readouterr().err
 
@@ -101,7 +113,8 @@ def startup_record(folder, speed, slot, slow_periods):
     phase = np.interp(time, edges, np.arange(len(edges)), left=-1, right=len(edges))
     clk = np.where((phase >= 0) & (phase % 1 < 0.5), VDD, 0.0)
     enable = np.where(time > 1e-6, VDD, 0.0)
-    write_record(folder / f"startup_{speed}.dat", {"time": time, "clk": clk, "v(en)": enable})
+    (folder / speed).mkdir(exist_ok=True)
+    write_record(folder / speed / "startup.dat", {"time": time, "clk": clk, "v(en)": enable})
     return (start + 3 * slot * slow_periods - 1e-6) / (256 * slot)
 
 
@@ -118,5 +131,5 @@ def test_startup_without_enable_edge_fails(signoff_env, capsys):
     startup_record(signoff_env, "fast", 0.8e-6, 2)
     startup_record(signoff_env, "slow", 3.2e-6, 2)
     time = np.linspace(0, 1e-3, 100)
-    write_record(signoff_env / "startup_slow.dat", {"time": time, "clk": time * 0, "v(en)": time * 0})
+    write_record(signoff_env / "slow" / "startup.dat", {"time": time, "clk": time * 0, "v(en)": time * 0})
     assert post.main(["startup"]) == 1
