@@ -60,9 +60,10 @@ delete all
 
 * second run starts every filter node at that average and lasts two whole
 * frames and twelve slots of the first run's first frame
-save v(vdd) v(frame) v(vout) v(rf) i(vfix) @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
+* reset reloads the circuit and drops the saved vectors, so the save comes after it
 alterparam vstart = $vavg
 reset
+save v(vdd) v(frame) v(vout) v(rf) i(vfix) @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
 tran 10n $tstop 0 10n
 let iload = @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
 let rl = v(rf)/(-i(vfix))

@@ -15,20 +15,35 @@ Blocks
    * - jt_mirror
      - The cascode bias VCASC is made here, from a 12.5 nA copy of IREF, rather than in jt_bias.
      - VCASC must track the mirror's own devices. A stack referred to VSS cannot hold both ss_cold
-       and ff_hot, so VCASC is referred to VDD through a long triode device.
+       and ff_hot, so VCASC is referred to VDD through a 0.15u/50u diode-connected PMOS, which
+       puts both mirror drains 0.20 to 0.26 V below VDD (doc/failures/mirror_headroom.rst).
+   * - jt_mirror
+     - The mirror's gates sit on the IREF net itself.
+     - The first cut's rhigh strap made a node that the operating point found singular (L8).
    * - jt_pulse_ff
-     - The pulse flip-flop is a cell of its own, instantiated by jt_decode.
-     - Its edges set the per-pulse error, so it is characterised with the driver and the switch
-       in the pulse_edge bench.
+     - The pulse "flip-flop" is one 12-device latch, transparent while CLK is low, with a
+       clocked-inverter input, the clock devices next to the storage node, and a clocked keeper.
+       It has no taper at its input (DR2 asks for one).
+     - The first cut's transmission-gate slave gave stray pulses (doc/failures/pulse_latch_stray_pulses.rst).
+       The decoder's sum gate moves only while CLK is high, so the latch acts as a flip-flop on
+       CLK's falling edge; decode_timing prints the margin as t_hold_ns. While the sum gate ramps,
+       the latch's clock devices cut its input stack off, so the ramp draws no crowbar current.
    * - jt_decode
-     - The terms of bits 6 to 0 are summed as a priority chain, x(k) = Q_k ? x(k-1) : b_k, in
-       three complex gates, and Q7 enters only at the last gate. TC = NOR3(NAND4(Q0..Q3),
-       NAND3(Q4..Q6), QB7).
-     - The terms are mutually exclusive, so the chain gives the same sum with fewer devices. A
-       Python model of this logic gives exactly c on-slots a frame for all 256 codes.
+     - The rate multiplier is one complex static gate, sumb = not(QB7 B7 + (Q7 + B7) x6), with
+       x6 = QB6 B6 + Q6 (QB5 B5 + Q5 (... + Q1 QB0 B0)). Q7 and QB7 sit next to the output. The
+       all-ones slot is a pseudo-NMOS NAND of Q6 to Q0 and a NOR with QB7. Each starved gate has
+       its own starving device (L2). 71 devices, 102 in the first cut.
+     - The terms are mutually exclusive, so one ladder gives the sum. The slow part settles while
+       Q7 is low (DR1). The redundant term B7 x6 holds the output while Q7 and QB7 overlap at an
+       edge. tests/test_decode_logic.py checks the switch-level networks for all 256 codes and
+       counts (doc/failures/decode_false_frame.rst).
    * - jt_tff
-     - Reset gates the loops (NOR in the master, NAND in the slave) instead of pulling nodes up.
-     - See doc/failures/tff_reset_fight.rst.
+     - A ratioed master-slave cell of 21 devices: cross-coupled latches whose two PMOS pull-ups
+       each have a starving header on VLP, written through a data NMOS, a 16-unit starving footer
+       on VLN and a clock NMOS. Reset pulls Q low; the divider resets the masters of stages 7
+       and 6 through port M.
+     - Fewer devices than the first cut's 28 (the divider holds half of the circuit), and no rail
+       shared between gates (L2). The failures met on the way are in doc/failures/tff_ratioed_latch.rst.
    * - jt_bias
      - The Widlar output has one device a speed, selected at its drain; the slow resistor is
        exactly four times the fast one.
@@ -48,13 +63,27 @@ Benches
 Every bench draws IREF with a 100 nA source in parallel with 1 GOhm and 1 pF.
 With 10 GOhm the start-up transient stopped with "timestep too small" at 30 us,
 and with 1 GOhm it ran through. The 0.8 nA that the resistor takes at the pin's
-0.77 V moves only the gain.
+0.71 V moves only the gain.
 
-frame_fast, frame_slow and ripple are command benches (measure/bench.py). The
-frame benches copy their one-code deck once for each code of the linearity set
-and run the six transients side by side, one core each. Because of their CPU
-time only frame_fast and ripple at the nominal typical corner run in CI; the
-other corners, the mismatch samples and frame_slow need `make long`.
+Every whole-circuit transient starts from a supply ramp under reset
+(benches/jt_dac_stimulus.inc): VDD, IREF and the inputs ramp in 1 us, RST_N
+rises at 3 us and EN at 4 us, each through 10 kOhm. The filter's nodes start
+from an .ic at the code's nominal level. The runs are timed in their own
+frames: each pauses at the first FRAME edge after enable and at the second,
+and runs one frame and twelve slots past the second, which leaves the third
+FRAME edge inside the record; the first frame is the shortest, because the
+bias lines settle from above. A run without a second FRAME edge quits with an
+error.
+
+frame_fast, frame_slow, ripple, power and startup are command benches
+(measure/bench.py). The frame benches copy their one-code deck once for each
+code of the linearity set and run the six transients side by side, one core
+each; power and startup run their two speeds side by side. A run that ngspice
+stops with "timestep too small" (doc/failures/simulator_tolerance.rst) is run
+once more with its maximum step times 0.7, and the bench's log says so; a
+second stop fails the bench. Because of their CPU time, frame_fast, ripple and
+power run in CI at the typical corner only; the other corners, the mismatch
+samples and frame_slow refuse with their arithmetic and run with `make long`.
 
 The ripple bench finds its starting level from a first run of one whole frame,
 not two, because the frame average of the switched current does not depend on

@@ -94,6 +94,10 @@ def with_step_scaled(deck, factor):
     return TRAN_LINE.sub(scaled, deck)
 
 
+def name_of(work):
+    return os.path.basename(os.path.normpath(work))
+
+
 def run_decks(bench, runs, folder, root, header, netlist, jobs):
     """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
 
@@ -124,7 +128,10 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
         reason = finish(work, status, usage, label if not attempt else f"{label}, retry")
         if reason and STOP_REASON in reason and not attempt:
             os.replace(os.path.join(work, "run.log"), os.path.join(work, "stopped.log"))
-            print(f"# {label}: {reason}; run again with the maximum step times {RETRY_STEP}")
+            where = re.search(r"time = ([0-9.eE+-]+)", reason)
+            at = f" at {float(where.group(1)) * 1e6:.3f} us" if where else ""
+            print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), 'stopped.log')}); "
+                  f"run again with the maximum step times {RETRY_STEP}")
             pending.append((run, 1))
         elif reason:
             failures.append(f"{label}: {reason}")

@@ -9,6 +9,8 @@ import csv
 import os
 import sys
 
+import numpy as np
+
 from measure import frames
 from measure.records import RecordError, read_wrdata
 
@@ -73,6 +75,8 @@ def frame_figures(bench, paths, folder, vdd):
 
 def ripple_bench(folder, vdd):
     record = read_wrdata(os.path.join(folder, "ripple_run2.dat"), RIPPLE_COLUMNS)
+    if np.ptp(record["iload"]) < 50e-9:
+        raise frames.MeasurementError("the load current of code 127 never switches in the record")
     level, _, _, _ = frame_level(record, vdd)
     if not level > 0:
         raise frames.MeasurementError(f"code 127 gives {level:g} V")

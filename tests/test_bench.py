@@ -160,7 +160,8 @@ def test_a_stopped_run_is_retried_once_with_a_smaller_step(monkeypatch, tmp_path
     assert len(started) == 2
     assert "tran 10n 1 0 10n" in started[0] and "tran 7e-09 1 0 7e-09" in started[1]
     assert (tmp_path / "out" / "fast" / "stopped.log").exists()
-    assert "run again with the maximum step" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "run again with the maximum step" in out and "gave up at 100.000 us" in out
 
 
 def test_a_second_stop_fails(monkeypatch, tmp_path):

@@ -105,6 +105,19 @@ def test_ripple_bench_in_lsb(signoff_env, capsys):
     assert values["pp_lsb"] == pytest.approx(0.5, rel=0.01)
 
 
+def test_ripple_with_a_constant_load_current_fails(signoff_env, capsys):
+    # a record whose current column holds one value, as when the current was not saved
+    time, frame, load = pulse_train([127, 127, 127])
+    level = 127 / 256 * CURRENT * RL
+    write_record(
+        signoff_env / "ripple_run2.dat",
+        {"time": time, "v(frame)": frame, "v(vout)": np.full_like(time, level),
+         "iload": np.full_like(time, 85e-12), "rl": np.full_like(time, RL)},
+    )
+    assert post.main(["ripple"]) == 1
+    assert "never switches" in capsys.readouterr().err
+
+
 def startup_record(folder, speed, slot, slow_periods):
     periods = [3 * slot] * slow_periods + [slot] * 40
     start = 2e-6
