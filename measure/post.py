@@ -87,6 +87,11 @@ def ripple_bench(folder, vdd):
     print(f"pp_lsb = {swing / lsb:.5g}")
 
 
+# the typical corner's slot in each speed (startup bench at tt), the unit of a start
+# that never settles within the record
+TYPICAL_SLOT = {"fast": 0.80e-6, "slow": 3.54e-6}
+
+
 def startup_bench(folder, vdd):
     worst = 0.0
     for speed in ("fast", "slow"):
@@ -94,9 +99,17 @@ def startup_bench(folder, vdd):
         enables = frames.rising_edges(record["time"], record["v(en)"], 0.3 * vdd, 0.7 * vdd)
         if len(enables) != 1:
             raise frames.MeasurementError(f"{speed}: {len(enables)} EN rising edges, 1 expected")
-        delay, period = frames.settled_start(record["time"], record["clk"], vdd, enables[0])
-        share = delay / (256 * period)
-        print(f"# {speed}: settled {delay * 1e6:.3f} us after EN, slot {period * 1e6:.4f} us, {share:.5f} frames")
+        edges = frames.rising_edges(record["time"], record["clk"], 0.3 * vdd, 0.7 * vdd)
+        waited = record["time"][-1] - enables[0]
+        typical_frame = 256 * TYPICAL_SLOT[speed]
+        if np.sum(edges > enables[0]) < 16 and waited >= 2.05 * typical_frame:
+            share = waited / typical_frame
+            print(f"# {speed}: fewer than 16 clock edges in the {waited * 1e6:.1f} us after EN; "
+                  f"the start takes more than {share:.5f} frames of the typical slot")
+        else:
+            delay, period = frames.settled_start(record["time"], record["clk"], vdd, enables[0])
+            share = delay / (256 * period)
+            print(f"# {speed}: settled {delay * 1e6:.3f} us after EN, slot {period * 1e6:.4f} us, {share:.5f} frames")
         worst = max(worst, share)
     print(f"frames = {worst:.5g}")
 

@@ -146,3 +146,24 @@ def test_startup_without_enable_edge_fails(signoff_env, capsys):
     time = np.linspace(0, 1e-3, 100)
     write_record(signoff_env / "slow" / "startup.dat", {"time": time, "clk": time * 0, "v(en)": time * 0})
     assert post.main(["startup"]) == 1
+
+
+def stuck_record(folder, speed, length):
+    time = np.linspace(0, length, 4000)
+    enable = np.where(time > 4e-6, VDD, 0.0)
+    (folder / speed).mkdir(exist_ok=True)
+    write_record(folder / speed / "startup.dat", {"time": time, "clk": np.zeros_like(time), "v(en)": enable})
+
+
+def test_a_ring_that_never_starts_fails_the_row_with_a_figure(signoff_env, capsys):
+    startup_record(signoff_env, "fast", 0.8e-6, 2)
+    stuck_record(signoff_env, "slow", 4e-6 + 2.1 * 256 * post.TYPICAL_SLOT["slow"])
+    assert post.main(["startup"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["frames"] == pytest.approx(2.1, rel=1e-3)
+
+
+def test_a_stuck_clock_in_a_short_record_fails(signoff_env, capsys):
+    startup_record(signoff_env, "fast", 0.8e-6, 2)
+    stuck_record(signoff_env, "slow", 260e-6)
+    assert post.main(["startup"]) == 1

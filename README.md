@@ -16,9 +16,9 @@ filter resistance by four; hold stops the ring and keeps the output on C2.
 
 ```
 IREF ─► jt_mirror ──S──► jt_switch ──P──► jt_load (4 MOhm) ──► jt_filter ──► VOUT (100 fF)
-           │ VBP, VCASC      ▲   └── dump cascode ──► VSS
-           ▼                 │ make-before-break driver
-        jt_bias ─VRP/VRN─► jt_ring ─CLK─► jt_divider ─Q[7:0]─► jt_decode ─PULSE─┘
+  │        │ VCASC           ▲   └── dump cascode ──► VSS
+  │        ▼                 │ make-before-break driver
+  └──► jt_bias ─VRP/VRN─► jt_ring ─CLK─► jt_divider ─Q[7:0]─► jt_decode ─PULSE─┘
            └──── VLP/VLN (logic starving) ───────┴──────────────────┘   │
                                                          CODE[7:0] ─────┘  FRAME, LOAD
 ```
@@ -64,75 +64,83 @@ Figures of the CI run of commit c6c0ace (.ci/run on a fresh clone, 2026-12-23 23
 | schematic: on-slots of code 127 in one whole frame | at least 127, at most 127 |  | slots |  |  |  | not measured |
 <!-- end of results table -->
 
-The frame_fast run at tt lost code 127, so the linearity rows have no sign-off
-figure yet. The five other codes of that run finished, and their records give
-these frame averages (schematic, fast mode, tt, computed with measure.post
-from the CI run of c6c0ace, not judged by signoff):
-
-| code | level | load current | R_L | frame |
-|---|---|---|---|---|
-| 0 | 0.000 mV | 0.000 nA | 3.9994 MOhm | 204.11 us |
-| 1 | 1.5723 mV | 0.3931 nA | 3.9994 MOhm | 204.11 us |
-| 128 | 202.182 mV | 50.554 nA | 3.9994 MOhm | 204.10 us |
-| 254 | 399.890 mV | 99.989 nA | 3.9994 MOhm | 204.10 us |
-| 255 | 401.465 mV | 100.382 nA | 3.9994 MOhm | 204.11 us |
-
-Against the line through codes 0 and 255 (LSB 1.5744 mV) code 1 is off by
--0.001 LSB, code 128 by +0.42 LSB and code 254 by 0.000 LSB; the steps 0 to 1
-and 254 to 255 are within 0.002 LSB of one LSB, and the untrimmed gain error is
-+0.76 %. The power run printed 0.590 uW in fast mode at tt before its slow-mode
-run failed, which voided the run.
+The table is signoff's own. The whole-circuit rows run at the typical corner
+only: at ss_cold and ff_hot, and for the mismatch samples and slow mode, the
+benches refuse with their CPU arithmetic, and those rows are in
+`signoff/pending` with that reason. The power rows measure jt_dac alone,
+because the code register is not built yet. Each pulse of frame_fast's second
+frame is audited against the falling CLK edges: the rows stray_pulses_fast and
+on_slots_fast count pulses off by more than 3 ns from a whole number of slots,
+and on-slots that differ from the code.
 
 ## CPU time
 
 The benches run ngspice on one thread with the KLU solver, the trapezoidal
-method, reltol 1e-4 and chgtol 1e-16 (see doc/failures/simulator_tolerance.rst).
-jt_dac holds 444 MOS devices (224 of them in the divider), 12 rhigh and 11 cap_cmim.
-Measured on this 8-core machine:
+method, reltol 1e-4 and chgtol 1e-16 (doc/failures/simulator_tolerance.rst).
+jt_dac now holds 336 MOS devices (174 of them in the divider, 83 in the decoder
+and pulse latch), against 444 in the first circuit.
 
-| run | CPU time | source |
+`make cpu` runs 20 slots of jt_dac at tt in fast mode, code 128, on one
+thread with the sign-off options, after 30 us from a supply ramp under reset,
+and prints the figures of those 20 slots:
+
+| run | CPU a slot | accepted / rejected points a slot | Newton iterations a point | MOS |
+|---|---|---|---|---|
+| first circuit (review of the first landing) | 4.8 s | 430 / 210 | 3.7 | 444 |
+| this circuit, 10 ns maximum step (`make cpu`, 2026-12-24) | 2.83 s | 466 / 231 | 3.65 | 336 |
+| target of the corners work | 1.6 s | | | |
+
+The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
+a slot did not fall: the new ratioed toggle flip-flops and the sharper clock
+edges take as many points as the first cut. The 1.6 s target is missed. The
+levers tried, each on the same 20 slots (`scripts/cpu.py --options` or
+`--max-step`, 2026-12-24, schematic, tt):
+
+| lever | CPU a slot | points a slot (accepted / rejected) | result |
+|---|---|---|---|
+| device count 444 to 336 (ratioed jt_tff, one complex sum gate, pulse latch, smaller bias) | 4.8 s to 2.83 s | 430 / 210 to 466 / 231 | adopted |
+| maximum step 20 ns in place of 10 ns | 2.82 s | 466 / 230 | no gain; 10 ns kept for margin against solver stops |
+| gear in place of trapezoidal | 3.83 s | 661 / 349 | 35 % more |
+| chgtol 1e-15 in place of 1e-16 | stopped with "timestep too small" | | not usable |
+| itl4 = 30 | 2.83 s | 466 / 231 | no change: the rejected points are truncation-error rejections, not Newton failures |
+| trtol 15 in place of 7 | 2.61 s | 330 / 143 | 8 % less, but a looser truncation test that no run has shown converged; not adopted |
+| trtol 40 | stopped with "timestep too small" | | not usable |
+| xmu 0.3 | 3.55 s | 468 / 238 | 25 % more |
+
+Each bench's CPU, measured at tt on this machine with all eight cores busy
+(`signoff sim` runs of 2026-12-24, schematic, before the CI run; the CI run's
+own times are in its command logs):
+
+| bench | runs | CPU |
 |---|---|---|
-| 15 slots of jt_dac, fast mode, tt, code 128, one thread | 72 s (4.8 s a slot, 9145 time points, 3.7 Newton iterations each) | schematic, a short deck outside sign-off |
-| one two-frame fast-mode transient (522 slots), projected | about 42 min | from the line above |
-| frame_fast at tt, six codes side by side, with the rest of CI on the same cores | 45 to 52 min wall a code; code 127 stopped at 280 us | schematic, CI run of c6c0ace |
-| whole CI run (tests and signoff run) | 56 min wall | CI run of c6c0ace |
+| frame_fast | six codes side by side, about 525 slots each | 1524 to 1642 s a code (25 to 27 min) |
+| ripple | one run of one frame, then one of two frames | 2602 s (43 min) |
+| power | fast and slow side by side | fast 1638 s; slow stopped once at 631 us (672 s), retry 2196 s |
+| startup | fast and slow side by side | 271 s and 301 s |
+| divider, decode_timing, ring, pulse_edge | one run a corner | under about 70 s each |
 
-A frame_fast or frame_slow run is six such transients and a ripple run three
-frames, so a sweep of the three corners and five mismatch samples of both speeds
-is about 100 transients, or about 80 hours of CPU: far beyond CI's budget.
-CI therefore runs frame_fast and ripple at the nominal typical corner only,
-frame_fast's six codes side by side on six cores; the other corners, the
-mismatch samples and frame_slow run with `make long` and stay in the pending
-list until they have. The levers tried on the transient's CPU time and what
-each gained are in the table below.
-
-| lever | result on a run of 12 to 15 slots of jt_dac at tt, fast mode |
-|---|---|
-| reltol 1e-3 with chgtol 1e-16, trapezoidal or gear, with or without KLU | stopped with "timestep too small" at the reset release or the first clock edge; no usable gain |
-| chgtol 1e-15 with reltol 1e-4 | stopped at the reset release |
-| a 2 ns or 5 ns maximum step with reltol 1e-3 | stopped at the first clock edge |
-| KLU in place of the sparse solver (reltol 1e-4, chgtol 1e-16) | 48.5 s against 54.7 s, 11 % less, and fewer stops |
-| trapezoidal in place of gear (reltol 1e-4, chgtol 1e-16) | 58.6 s against 80.4 s, 27 % less |
-| maximum step 50 ns in place of 20 ns | 75.9 s against 71.7 s, no gain |
-| fight-free reset in jt_tff (4 more devices a cell) | the divider's operating point converges under reset; no speed change measured |
-| first ripple run one frame instead of two | one frame less a ripple run |
-| device count, edge sharpness | not tried beyond the first cut |
-
-The KLU and method comparisons ran with ngspice's default thread count, the
-others on one thread, all at tt on the schematic.
+A frame_fast run at a corner is therefore six transients of about 28 CPU
+minutes, a frame_slow run six of about 33, and a ripple run 42 CPU minutes.
+A sweep of the three corners and five mismatch samples of both speeds is
+about 100 transients, some 50 hours of CPU. CI runs the whole-circuit benches
+at tt only (frame_slow not even there); the rest refuse with their
+arithmetic and run with `make long`. The wall time of the CI run is given
+above the results table.
 
 ## Use
 
-Two commands on a fresh machine, from the project's root:
+From the project's root on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typical` | runs the whole transistor circuit at the typical corner (bench frame_fast) and prints its figures |
 | `make test` | runs the measurement code's tests |
+| `make typical` | runs the whole transistor circuit at the typical corner (bench frame_fast) and prints its figures |
+| `make cpu` | the CPU benchmark above |
+| `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
+| `make signoff` | `signoff run` on each configuration in `signoff/`, as CI does (`.ci/run`) |
+| `make long` | the corner, mismatch and slow-mode runs that CI refuses, at most six ngspice at once; many hours |
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`, as CI does
-(`.ci/run`). `make long` runs the corner, mismatch and slow-mode sweeps that CI
-leaves out; it takes many hours. The open items are listed in `signoff/pending`.
+The open items are listed in `signoff/pending`.
 
 ## Tools
 
@@ -149,7 +157,8 @@ by `make`).
 |---|---|
 | `ip/` | one SPICE subcircuit a file, `jt_dac` being the whole transistor circuit |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration |
-| `measure/` | frame averages, linearity, ripple and start-up from the benches' records |
+| `measure/` | the whole-circuit command benches, and frame averages, pulse audit, linearity, ripple and start-up from their records |
+| `scripts/` | `make cpu`, `make convergence` and the README's results table |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, notes on design failures |
+| `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures |
