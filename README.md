@@ -89,7 +89,7 @@ and prints the figures of those 20 slots:
 | run | CPU a slot | accepted / rejected points a slot | Newton iterations a point | MOS |
 |---|---|---|---|---|
 | first circuit (review of the first landing) | 4.8 s | 430 / 210 | 3.7 | 444 |
-| this circuit, 10 ns maximum step (`make cpu`, 2026-12-24) | 2.83 s | 466 / 231 | 3.65 | 336 |
+| this circuit, 10 ns maximum step (`make cpu` at commit 4ba652a, 2026-12-24) | 2.81 s | 466 / 231 | 3.65 | 336 |
 | target of the corners work | 1.6 s | | | |
 
 The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
@@ -100,7 +100,7 @@ levers tried, each on the same 20 slots (`scripts/cpu.py --options` or
 
 | lever | CPU a slot | points a slot (accepted / rejected) | result |
 |---|---|---|---|
-| device count 444 to 336 (ratioed jt_tff, one complex sum gate, pulse latch, smaller bias) | 4.8 s to 2.83 s | 430 / 210 to 466 / 231 | adopted |
+| device count 444 to 336 (ratioed jt_tff, one complex sum gate, pulse latch, smaller bias) | 4.8 s to 2.81 s | 430 / 210 to 466 / 231 | adopted |
 | maximum step 20 ns in place of 10 ns | 2.82 s | 466 / 230 | no gain; 10 ns kept for margin against solver stops |
 | gear in place of trapezoidal | 3.83 s | 661 / 349 | 35 % more |
 | chgtol 1e-15 in place of 1e-16 | stopped with "timestep too small" | | not usable |
