@@ -31,9 +31,9 @@ convergence: venv
 signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-# the runs that CI refuses, one bench run at a time, at most six ngspice at once
+# the runs that CI refuses, at most six ngspice at once; writes doc/long_runs.rst
 long: venv
-	JT_LONG=1 JT_JOBS=6 signoff sim signoff/jolt_trickle.toml frame_fast frame_slow ripple -j 1 --out build/long
+	python3 scripts/long.py
 
 clean:
 	rm -rf build

@@ -54,17 +54,22 @@ def frame_figures(bench, paths, folder, vdd):
         stray += wrong
         slot_errors += abs(on_slots - code)
         worst = max((abs(error) for error in errors), default=0.0)
-        rows.append([code, level * 1e3, current * 1e9, resistance / 1e6, length * 1e6, on_slots, wrong, worst * 1e9])
+        mean = float(np.mean(errors)) if len(errors) else 0.0
+        on_current = current * 256 / code if code else 0.0
+        rows.append([code, level * 1e3, current * 1e9, on_current * 1e9, resistance / 1e6, length * 1e6, on_slots, wrong,
+                     worst * 1e9, mean * 1e9])
 
     figures = frames.linearity(levels)
     with open(os.path.join(folder, f"{bench}_levels.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "level_mv", "current_na", "rl_mohm", "frame_us", "on_slots", "stray_pulses", "worst_dt_ns"])
+        writer.writerow(["code", "level_mv", "current_na", "on_current_na", "rl_mohm", "frame_us", "on_slots",
+                         "stray_pulses", "worst_dt_ns", "mean_dt_ns"])
         writer.writerows(rows)
-    for code, level_mv, current_na, rl_mohm, frame_us, on_slots, wrong, worst_ns in rows:
+    for code, level_mv, current_na, on_current_na, rl_mohm, frame_us, on_slots, wrong, worst_ns, mean_ns in rows:
         print(
-            f"# code {code}: {level_mv:.4f} mV, {current_na:.4f} nA, R_L {rl_mohm:.4f} MOhm, "
-            f"frame {frame_us:.2f} us, {on_slots} on-slots, {wrong} stray pulses, worst dt {worst_ns:.3f} ns"
+            f"# code {code}: {level_mv:.4f} mV, {current_na:.4f} nA, on-current {on_current_na:.4f} nA, "
+            f"R_L {rl_mohm:.4f} MOhm, frame {frame_us:.2f} us, {on_slots} on-slots, {wrong} stray pulses, "
+            f"worst dt {worst_ns:.3f} ns, mean dt {mean_ns:.3f} ns"
         )
     print(f"# lsb {figures['lsb_mv']:.5f} mV")
     for name in ("err_lsb", "step_err_lsb", "gain_err_pct"):
