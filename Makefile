@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test typical cpu convergence signoff long clean
+.PHONY: all venv test typical cpu convergence crossings signoff long clean
 
 all: venv
 
@@ -27,6 +27,10 @@ cpu: venv
 BENCHES ?= pulse_edge ring divider decode_timing
 convergence: venv
 	python3 scripts/convergence.py $(BENCHES)
+
+# the block benches at the specification's crossings, once; writes doc/crossings.rst
+crossings: venv
+	python3 scripts/crossings.py
 
 signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

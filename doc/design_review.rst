@@ -139,7 +139,11 @@ column names.
      - fatal
      - Device count cut to 336 MOS: a ratioed 21-device jt_tff, one complex sum gate in jt_decode, a
        12-device pulse latch, a smaller bias. Solver options tried and measured (README, CPU table).
-       The slot still costs 2.8 to 3.0 CPU s, against the 1.6 s target: points a slot did not fall.
+       The slot still costs 2.8 CPU s against the 1.6 s target, after three recorded attempts
+       (device count, solver options, the ring's sharpener). Points a slot are set by the ring, the
+       first divider stage, the decoder and the pulse latch: without divider stages 1 to 6 (126 MOS)
+       they fall by only 2 %, so a slot costs MOS count times about 2,300 Newton iterations, and
+       1.6 s needs about 200 MOS. The target stays missed, and CI runs the corners that fit.
      - ``make cpu``; CPU table in the README
    * - L2
      - Shared starved rails in jt_tff and jt_decode droop with each toggle, and a lone jt_tff
@@ -152,9 +156,10 @@ column names.
    * - L3
      - Figures were not shown to hold with tighter solver tolerances.
      - serious
-     - ``make convergence`` reruns the sign-off figures with reltol and chgtol four times tighter and
-       writes doc/convergence.rst.
-     - doc/convergence.rst, where it has been run; otherwise listed in the pending list
+     - ``make convergence`` reruns sign-off figures with reltol and chgtol four times tighter and
+       writes doc/convergence.rst. It has been run on the block benches and startup; the frame,
+       ripple and power benches would cost about 14 CPU hours more and are listed as not run.
+     - doc/convergence.rst; the pending list for the whole-circuit figures
    * - L4
      - Stray pulses of 1.42 slots from the pulse flip-flop's slave gave code 128 +0.42 LSB and code 127
        +7.1 LSB.
@@ -166,16 +171,19 @@ column names.
    * - L5
      - CI never reached the corners.
      - serious
-     - Not yet fixed: at 2.8 CPU s a slot, frame_fast at ss_cold and ff_hot does not fit in CI beside
-       the typical runs. Those runs are refused with their arithmetic and stay in the pending list.
-     - the pending list; CI's log
+     - CI runs startup and ripple at all three corners. frame_fast at ss_cold and ff_hot (336 CPU
+       minutes), frame_slow and the mismatch samples do not fit beside them and refuse with their
+       arithmetic. ``make long`` runs them outside CI and keeps doc/long_runs.rst, failures included.
+       At ss_cold the kit's gate-current stops end most frame_fast runs
+       (doc/failures/solver_stops_corners.rst).
+     - CI's log; doc/long_runs.rst
    * - L6
      - Bench windows fixed in time broke where the ring is slow.
      - moderate
      - The ring bench counts its windows in its own periods. The whole-circuit benches time the slot
-       from CLK edges 10 to 26, or from whole frames, and run to the third FRAME edge. startup keeps
-       fixed windows of about 70 typical slots.
-     - ring, frame_fast, frame_slow, ripple and power benches; the crossings are not yet recorded
+       from CLK edges or from whole frames, and run to the third FRAME edge. startup runs until 64
+       rising clock edges have followed enable, in 20 us steps.
+     - ring, frame_fast, frame_slow, ripple, power and startup benches; doc/crossings.rst
    * - L7
      - decode_timing cost ten CPU minutes at tt and stopped at ss_cold.
      - moderate

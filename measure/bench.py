@@ -30,7 +30,7 @@ FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.*
 # of one and two frames, and the runs that CI holds
 CPU_MINUTES = {"frame_fast": 28, "frame_slow": 33, "ripple": 21, "power": 30}
 TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 2, "power": 2}
-IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("power", "tt")}
+IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("ripple", "ss_cold"), ("ripple", "ff_hot"), ("power", "tt")}
 
 
 class BenchError(Exception):

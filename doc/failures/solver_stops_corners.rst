@@ -1,0 +1,31 @@
+Solver stops in whole-circuit runs at the corners
+=================================================
+
+The first whole-circuit runs off the typical corner (`make long`, doc/long_runs.rst)
+stopped far more often than the runs at tt. Each stop is ngspice's "timestep too
+small" with a step of about 1e-20 s, and every one names the node iref.
+
+At ss_cold, five of the six frame_fast codes stopped on their first run, at 53.7,
+111.7, 280.2, 301.6 and 432.6 us, about 1.8 stops a millisecond of simulated time.
+Code 1 stopped again on its retry with 0.7 times the maximum step, at 351.5 us, so
+the bench failed. At tt the CI run of the first circuit had no stop in six frame_fast
+codes and one in the slow power run. ripple at ff_hot stopped at 6.797 us and ran
+through on its retry. ripple at ss_cold ran through.
+
+The stop of ripple at ff_hot repeats exactly when its deck is rerun, and it was used
+to test remedies (schematic, 2026-12-24):
+
+* itl4 = 50 and gmin = 1e-11 stop at the same 6.797 us. Both act only after a Newton
+  failure, so the history up to the stop is unchanged and Newton fails there at
+  every step down to 1e-20 s. This is not a lack of iterations.
+* rshunt = 1e15 changes the history and stops at 15.8 us instead.
+* At the stop the ring is half-way through a transition (n1 rising, n2 falling), iref
+  moves by 15 uV a step, and no node jumps. The internal gate, source and noise nodes
+  of the PSP103 devices hold ordinary values.
+
+A stop depends on the exact sequence of time steps, so a retry with another maximum
+step draws again, and a small change anywhere moves every later stop. The cause is
+taken to be the kit's gate-current model, as in doc/failures/simulator_tolerance.rst;
+no fix was found. Until one is, a run is retried once, ripple at ss_cold and ff_hot
+runs in CI because its runs there are known to pass, and frame_fast at the corners
+stays with `make long`, whose record lists every stop.
