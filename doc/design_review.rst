@@ -141,8 +141,8 @@ column names.
        12-device pulse latch, a smaller bias. Solver options tried and measured (README, CPU table).
        The slot still costs 2.8 CPU s against the 1.6 s target, after three recorded attempts
        (device count, solver options, the ring's sharpener). Points a slot are set by the ring, the
-       first divider stage, the decoder and the pulse latch: without divider stages 1 to 6 (126 MOS)
-       they fall by only 2 %, so a slot costs MOS count times about 2,300 Newton iterations, and
+       first divider stage, the decoder and the pulse latch: without its six slowest divider stages (126 MOS)
+       they fall by only 2 %, so a slot costs MOS count times about 2,500 Newton iterations, and
        1.6 s needs about 200 MOS. The target stays missed, and CI runs the corners that fit.
      - ``make cpu``; CPU table in the README
    * - L2

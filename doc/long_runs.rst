@@ -2,10 +2,11 @@ Long runs
 =========
 
 The whole-circuit runs that CI refuses for lack of time, run outside CI by `make long`
-(scripts/long.py), on the schematic with the sign-off options. Each run is one `signoff sim`
-of one bench at one corner, or of the typical corner with its mismatch samples, with
-JT_LONG=1. This file is written by scripts/long.py from the runs' logs after every run; it
-is not edited by hand. CPU is the sum of the ngspice processes of the run, retries included.
+(scripts/long.py), on the schematic with the sign-off options, except that a run whose title
+names another integration method uses it in place of trap. Each run is one `signoff sim` of
+one bench at one corner, or of the typical corner with its mismatch samples, with JT_LONG=1.
+This file is written by scripts/long.py from the runs' logs after every run, and is not
+edited by hand. CPU is the sum of the ngspice processes of the run, retries included.
 
 ripple at ss_cold
 -----------------
@@ -34,9 +35,41 @@ Commit ec065cd, started 2026-12-24 20:32 UTC with 4 ngspice processes at once, e
   failure or retry: # code 255: the solver gave up at 280.185 us (see c255/stopped.log); run again with the maximum step times 0.7
   failure or retry: # code 254: the solver gave up at 432.630 us (see c254/stopped.log); run again with the maximum step times 0.7
   failure or retry: bench failed: code 1: doAnalyses: TRAN:  Timestep too small; time = 0.000351468, timestep = 8.75e-21: trouble with node "iref"
+  the bench failed as a whole; the codes that finished, measured from their records by
+  scripts/long.py with the bench's own measurement code:
+  code 0 finished: 0.0004 mV, frame 228.22 us, 0 on-slots, 0 stray pulses
+  code 127 finished: 264.7545 mV, frame 228.20 us, 127 on-slots, 0 stray pulses
+  code 128 finished: 266.8521 mV, frame 228.20 us, 128 on-slots, 0 stray pulses
+  code 254 finished: 529.6311 mV, frame 228.20 us, 254 on-slots, 0 stray pulses
+  code 255 finished: 531.7162 mV, frame 228.20 us, 255 on-slots, 0 stray pulses
 
 frame_fast at ff_hot
 --------------------
+
+Commit ec065cd with uncommitted changes to the circuit or benches, started 2026-12-24 21:36 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
+
+* ff_hot: 850 CPU s; no figures
+  failure or retry: # code 254: the solver gave up at 14.663 us (see c254/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 128: the solver gave up at 17.649 us (see c128/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 0: the solver gave up at 20.714 us (see c0/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 1: the solver gave up at 25.035 us (see c1/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 255: the solver gave up at 38.713 us (see c255/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 127: the solver gave up at 40.499 us (see c127/stopped.log); run again with the maximum step times 0.7
+
+frame_fast at ff_hot, integration method gear
+---------------------------------------------
+
+Commit 71dd74d, started 2026-12-24 21:57 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
+
+* ff_hot: 0 CPU s; no figures
+
+frame_fast at tt, mismatch samples 1 to 1
+-----------------------------------------
+
+Not started.
+
+frame_fast at ss_cold, integration method gear
+----------------------------------------------
 
 Not started.
 
@@ -45,8 +78,8 @@ frame_slow at tt
 
 Not started.
 
-frame_fast at tt with 5 mismatch samples
-----------------------------------------
+frame_fast at tt, mismatch samples 1 to 5
+-----------------------------------------
 
 Not started.
 
@@ -60,7 +93,7 @@ frame_slow at ff_hot
 
 Not started.
 
-frame_slow at tt with 5 mismatch samples
-----------------------------------------
+frame_slow at tt, mismatch samples 1 to 5
+-----------------------------------------
 
 Not started.

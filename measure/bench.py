@@ -168,6 +168,8 @@ def power_bench(folder, root, header, netlist):
 
 def refusal(bench, corner, seed):
     """None where a run fits CI's time, else one line with its arithmetic."""
+    if os.environ.get("JT_SAMPLES_ONLY") == "1" and not seed:
+        return "the nominal run is left out of this run of mismatch samples (JT_SAMPLES_ONLY=1)"
     if (bench, corner) in IN_CI and not seed:
         return None
     where = f"mismatch sample {seed}" if seed else f"corner {corner}"
@@ -188,7 +190,7 @@ def main(arguments):
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
         refused = refusal(bench, corner, seed) if bench != "startup" else None
-        if refused and os.environ.get("JT_LONG") != "1":
+        if refused and (os.environ.get("JT_LONG") != "1" or refused.startswith("the nominal run is left out")):
             raise BenchError(refused)
         if bench == "startup":
             startup_bench(folder, root, header, netlist, vdd)

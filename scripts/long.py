@@ -5,7 +5,10 @@ CORES cores, and after every run rewrites doc/long_runs.rst from what the runs
 left in build/long: commit, date, corner, sample, CPU time, figures and
 failures. Runs that did not finish or did not start are listed as such.
 
-Usage: python3 scripts/long.py [--record-only]
+A run that has been started before (its stamp is in build/long) is not run
+again unless --again is given.
+
+Usage: python3 scripts/long.py [--record-only] [--again]
 """
 
 import argparse
@@ -19,22 +22,33 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure import frames, post  # noqa: E402
+from measure.records import RecordError, read_wrdata  # noqa: E402
+
 CONFIG = "signoff/jolt_trickle.toml"
 FOLDER = "build/long"
 RECORD = "doc/long_runs.rst"
 CORES = 6
 
-# bench, corner, mismatch samples; the order is the order of value
+# bench, corner, mismatch samples, integration method; the order is the order of value.
+# The gear runs test the remedy of doc/failures/solver_stops_corners.rst: they are not
+# the sign-off options, which use trap.
 RUNS = [
-    ("ripple", "ss_cold", 0),
-    ("ripple", "ff_hot", 0),
-    ("frame_fast", "ss_cold", 0),
-    ("frame_fast", "ff_hot", 0),
-    ("frame_slow", "tt", 0),
-    ("frame_fast", "tt", 5),
-    ("frame_slow", "ss_cold", 0),
-    ("frame_slow", "ff_hot", 0),
-    ("frame_slow", "tt", 5),
+    ("ripple", "ss_cold", 0, "trap"),
+    ("ripple", "ff_hot", 0, "trap"),
+    ("frame_fast", "ss_cold", 0, "trap"),
+    ("frame_fast", "ff_hot", 0, "trap"),
+    ("frame_fast", "ff_hot", 0, "gear"),
+    ("frame_fast", "tt", 2, "trap"),
+    ("frame_fast", "ss_cold", 0, "gear"),
+    ("frame_slow", "tt", 0, "trap"),
+    ("frame_fast", "tt", 5, "trap"),
+    ("frame_slow", "ss_cold", 0, "trap"),
+    ("frame_slow", "ff_hot", 0, "trap"),
+    ("frame_slow", "tt", 5, "trap"),
 ]
 PROCESSES = {"ripple": 1, "frame_fast": 6, "frame_slow": 6}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -42,8 +56,8 @@ CPU_LINE = re.compile(r"^# (.+?): (\d+) CPU s$", re.MULTILINE)
 
 
 def name_of(run):
-    bench, corner, samples = run
-    return f"{bench}_{corner}" + (f"_samples{samples}" if samples else "")
+    bench, corner, samples, method = run
+    return f"{bench}_{corner}" + (f"_samples{samples}" if samples else "") + ("" if method == "trap" else f"_{method}")
 
 
 def git(*arguments):
@@ -51,15 +65,19 @@ def git(*arguments):
 
 
 def start(run, jobs):
-    bench, corner, samples = run
+    bench, corner, samples, method = run
     folder = os.path.join(FOLDER, name_of(run))
     os.makedirs(folder, exist_ok=True)
     stamp = {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(git("status", "--porcelain", "ip", "benches", "measure")),
              "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "jobs": jobs}
     with open(os.path.join(FOLDER, name_of(run) + ".stamp"), "w") as handle:
         handle.write(repr(stamp))
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", folder]
-    environment = dict(os.environ, JT_LONG="1", JT_JOBS=str(jobs))
+    # samples side by side, the cores shared between them
+    parallel = min(samples, 2) if samples else 1
+    jobs = max(1, jobs // parallel)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", str(parallel), "--out", folder,
+               "-D", f"method={method}"]
+    environment = dict(os.environ, JT_LONG="1", JT_JOBS=str(jobs), JT_SAMPLES_ONLY="1" if samples else "0")
     log = open(os.path.join(FOLDER, name_of(run) + ".log"), "w")
     return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment, start_new_session=True)
 
@@ -87,6 +105,32 @@ def runs_of(run):
     return found
 
 
+def partial_codes(run, where):
+    """Levels and pulse audit of the codes whose runs finished, for a frame bench that failed."""
+    lines = []
+    folder = os.path.join(FOLDER, name_of(run), "spec", run[0], where)
+    for path in sorted(glob.glob(os.path.join(folder, "c*", "run.log")), key=lambda p: int(p.split("/")[-2][1:])):
+        with open(path) as handle:
+            if "Timestep too small" in handle.read():
+                continue
+        code = int(path.split("/")[-2][1:])
+        try:
+            record = read_wrdata(os.path.join(os.path.dirname(path), "frame.dat"), post.FRAME_COLUMNS)
+            vdd = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}[where.split("_sample")[0]]
+            level, current, _, length = post.frame_level(record, vdd)
+            start, stop = frames.frame_window(record["time"], record["v(frame)"], vdd)
+            on_slots, stray, errors = frames.pulse_audit(record["time"], record["iload"], record["v(xdut.clk)"],
+                                                         vdd, start, stop)
+        except (RecordError, frames.MeasurementError, OSError) as error:
+            lines.append(f"  code {code}: no figures ({error})")
+            continue
+        on_current = f", on-current {current * 256 / code * 1e9:.4f} nA" if code else ""
+        mean = f", mean dt {np.mean(errors) * 1e9:.3f} ns" if len(errors) else ""
+        lines.append(f"  code {code} finished: {level * 1e3:.4f} mV, frame {length * 1e6:.2f} us, {on_slots} on-slots, "
+                     f"{stray} stray pulses{on_current}{mean}")
+    return lines
+
+
 def describe(text):
     figures = ", ".join(f"{name} {value}" for name, value in FIGURE.findall(text))
     failures = [line for line in text.splitlines() if line.startswith("bench failed") or "gave up" in line]
@@ -101,22 +145,24 @@ def record():
         "=========",
         "",
         "The whole-circuit runs that CI refuses for lack of time, run outside CI by `make long`",
-        "(scripts/long.py), on the schematic with the sign-off options. Each run is one `signoff sim`",
-        "of one bench at one corner, or of the typical corner with its mismatch samples, with",
-        "JT_LONG=1. This file is written by scripts/long.py from the runs' logs after every run; it",
-        "is not edited by hand. CPU is the sum of the ngspice processes of the run, retries included.",
+        "(scripts/long.py), on the schematic with the sign-off options, except that a run whose title",
+        "names another integration method uses it in place of trap. Each run is one `signoff sim` of",
+        "one bench at one corner, or of the typical corner with its mismatch samples, with JT_LONG=1.",
+        "This file is written by scripts/long.py from the runs' logs after every run, and is not",
+        "edited by hand. CPU is the sum of the ngspice processes of the run, retries included.",
         "",
     ]
     for run in RUNS:
-        bench, corner, samples = run
+        bench, corner, samples, method = run
         stamp = read(os.path.join(FOLDER, name_of(run) + ".stamp"))
         end = read(os.path.join(FOLDER, name_of(run) + ".end"))
-        title = f"{bench} at {corner}" + (f" with {samples} mismatch samples" if samples else "")
+        title = (f"{bench} at {corner}" + (f", mismatch samples 1 to {samples}" if samples else "")
+                 + ("" if method == "trap" else f", integration method {method}"))
         lines += [title, "-" * len(title), ""]
         if stamp is None:
             lines += ["Not started.", ""]
             continue
-        commit = stamp["commit"] + (" with uncommitted changes to the circuit or benches" if stamp["dirty"] else "")
+        commit = stamp["commit"] + (" with uncommitted changes under ip, benches or measure" if stamp["dirty"] else "")
         state = ("did not finish (stopped, or still running when this file was written)" if end is None
                  else f"ended {end['ended']} with exit status {end['status']} after {end['wall_s'] / 60:.0f} min of wall time")
         lines += [f"Commit {commit}, started {stamp['started']} with {stamp['jobs']} ngspice processes at once, {state}.", ""]
@@ -127,6 +173,10 @@ def record():
                 lines.append(f"  failure or retry: {line}")
             for line in extra:
                 lines.append(f"  {line}")
+            if failures and bench.startswith("frame") and not figures:
+                lines.append("  the bench failed as a whole; the codes that finished, measured from their records by")
+                lines.append("  scripts/long.py with the bench's own measurement code:")
+                lines += partial_codes(run, where)
         lines.append("")
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
@@ -135,14 +185,16 @@ def record():
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record-only", action="store_true")
+    parser.add_argument("--again", action="store_true")
     args = parser.parse_args(arguments)
     if args.record_only:
         record()
         return 0
 
     os.makedirs(FOLDER, exist_ok=True)
-    for path in glob.glob(os.path.join(FOLDER, "*.stamp")) + glob.glob(os.path.join(FOLDER, "*.end")):
-        os.remove(path)
+    if args.again:
+        for path in glob.glob(os.path.join(FOLDER, "*.stamp")) + glob.glob(os.path.join(FOLDER, "*.end")):
+            os.remove(path)
     running = {}
 
     def stop(signum, frame):
@@ -152,7 +204,7 @@ def main(arguments):
         sys.exit(1)
 
     signal.signal(signal.SIGTERM, stop)
-    pending = list(RUNS)
+    pending = [run for run in RUNS if not os.path.exists(os.path.join(FOLDER, name_of(run) + ".stamp"))]
     while pending or running:
         free = CORES - sum(entry[2] for entry in running.values())
         while pending and free > 0:

@@ -66,14 +66,49 @@ Figures of the CI run of commit 7a1358f (.ci/run on a fresh clone with an empty 
 | schematic: ripple of seven divider stages plus the slow-bit products | at most 1.2 | 0.46455 | slot | ff_hot | 0.24265 | 0.46455 | met on the schematic |
 <!-- end of results table -->
 
-The table is signoff's own. The whole-circuit rows run at the typical corner
-only: at ss_cold and ff_hot, and for the mismatch samples and slow mode, the
-benches refuse with their CPU arithmetic, and those rows are in
-`signoff/pending` with that reason. The power rows measure jt_dac alone,
-because the code register is not built yet. Each pulse of frame_fast's second
-frame is audited against the falling CLK edges: the rows stray_pulses_fast and
-on_slots_fast count pulses off by more than 3 ns from a whole number of slots,
-and on-slots that differ from the code.
+The table is signoff's own. startup, ripple and the block benches run at all
+three corners in CI. frame_fast runs at tt only: at ss_cold and ff_hot, and for
+the mismatch samples and slow mode, the frame benches refuse with their CPU
+arithmetic, and those rows are in `signoff/pending` with that reason. The power
+rows measure jt_dac alone, because the code register is not built yet. Each
+pulse of frame_fast's second frame is audited against the falling CLK edges:
+the rows stray_pulses_fast and on_slots_fast count pulses off by more than 3 ns
+from a whole number of slots, and on-slots that differ from the code.
+
+## Runs outside CI
+
+These figures do not come from CI. They are schematic runs of `make long`
+(doc/long_runs.rst, written by scripts/long.py from the runs' logs), `make
+crossings` (doc/crossings.rst) and `make convergence` (doc/convergence.rst),
+made on 2026-12-24 at the commits that those files name, with the same circuit
+as the CI run above.
+
+LONG_TABLE
+
+The block benches pass every row at the five crossings of the specification's
+ranges (ss at 1.32 and 1.08 V and 0 C with wcs passives, ff at 1.08 V and 70 C
+with bcs passives, and passives against transistors both ways). The fast ring
+spans 0.84 to 2.08 MHz over them, against 1.12 to 1.62 MHz at the three
+sign-off corners. With reltol and chgtol four times tighter, the block figures
+and startup move by at most 0.003 ns (pulse dt), 0.0002 slot (decode) and 0.001
+(ring ratio); the whole-circuit frame, ripple and power figures have not been
+rerun that way.
+
+### Solver stops at the corners
+
+Off the typical corner, ngspice stops many whole-circuit runs with "timestep
+too small", always naming the node iref: at ss_cold five of the six frame_fast
+codes stopped, and one stopped again on its retry, so the bench failed; at
+ff_hot all six stopped within 41 us of the start. A stop depends on the exact
+history of time steps, so a retry draws again. The stop of ripple at ff_hot
+repeats exactly and was used to test remedies: itl4 and gmin leave it where it
+is, and Newton fails there at every step down to 1e-20 s
+(doc/failures/solver_stops_corners.rst). The gear method ran three such cases
+through (ripple at ff_hot to 40 us with 10 and 8 ns maximum steps, frame_fast
+code 127 at ss_cold to 70 us), where every trapezoidal run at ff_hot had
+stopped by 41 us. Gear costs 35 % more CPU (table below), so it is not yet the
+sign-off method: adopting it needs the tt figures rerun, and CI has no time left
+for the corner frame runs in either case.
 
 ## CPU time
 
@@ -93,21 +128,41 @@ and prints the figures of those 20 slots:
 | target of the corners work | 1.6 s | | | |
 
 The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
-a slot did not fall: the new ratioed toggle flip-flops and the sharper clock
-edges take as many points as the first cut. The 1.6 s target is missed. The
-levers tried, each on the same 20 slots (`scripts/cpu.py --options` or
-`--max-step`, 2026-12-24, schematic, tt):
+a slot did not fall. The 1.6 s target is missed after three recorded attempts,
+each on the same 20 slots (`scripts/cpu.py --options` or `--max-step`, or a
+copy of `ip/` with one cell changed, 2026-12-24, schematic, tt). Runs marked
+loaded were made beside six to eight other ngspice runs: the unchanged circuit
+took 3.82 s a slot so loaded, against 2.81 s alone, with the same points and
+iterations. For those rows the Newton iterations a slot (accepted and rejected
+points times iterations a point) and the MOS count are the figures to compare:
+2,544 iterations and 336 MOS for the unchanged circuit.
 
-| lever | CPU a slot | points a slot (accepted / rejected) | result |
-|---|---|---|---|
-| device count 444 to 336 (ratioed jt_tff, one complex sum gate, pulse latch, smaller bias) | 4.8 s to 2.81 s | 430 / 210 to 466 / 231 | adopted |
-| maximum step 20 ns in place of 10 ns | 2.82 s | 466 / 230 | no gain; 10 ns kept for margin against solver stops |
-| gear in place of trapezoidal | 3.83 s | 661 / 349 | 35 % more |
-| chgtol 1e-15 in place of 1e-16 | stopped with "timestep too small" | | not usable |
-| itl4 = 30 | 2.83 s | 466 / 231 | no change: the rejected points are truncation-error rejections, not Newton failures |
-| trtol 15 in place of 7 | 2.61 s | 330 / 143 | 8 % less, but a looser truncation test that no run has shown converged; not adopted |
-| trtol 40 | stopped with "timestep too small" | | not usable |
-| xmu 0.3 | 3.55 s | 468 / 238 | 25 % more |
+| attempt | lever | CPU a slot | points a slot (accepted / rejected) | result |
+|---|---|---|---|---|
+| 1 | device count 444 to 336 (ratioed jt_tff, one complex sum gate, pulse latch, smaller bias) | 4.8 s to 2.81 s | 430 / 210 to 466 / 231 | adopted |
+| 2 | maximum step 20 ns in place of 10 ns | 2.82 s | 466 / 230 | no gain; 10 ns kept for margin against solver stops |
+| 2 | gear in place of trapezoidal | 3.83 s | 661 / 349 | 35 % more (5.25 s loaded, 3,425 iterations) |
+| 2 | chgtol 1e-15 in place of 1e-16 | stopped with "timestep too small" | | not usable |
+| 2 | itl4 = 30 | 2.83 s | 466 / 231 | no change: the rejected points are truncation-error rejections, not Newton failures |
+| 2 | trtol 15 in place of 7 | 2.61 s | 330 / 143 | 8 % less, but a looser truncation test that no run has shown converged; not adopted |
+| 2 | trtol 40 | stopped with "timestep too small" | | not usable |
+| 2 | xmu 0.3 | 3.55 s | 468 / 238 | 25 % more |
+| 2 | abstol 3e-12 in place of 1e-12 (loaded) | 2.71 s | 439 / 207 | 2,371 iterations, 7 % fewer; not adopted, for the same reason as trtol |
+| 2 | abstol 1e-11 or 1e-10 (loaded) | stopped with "timestep too small" | | not usable |
+| 3 | no sharpener: CLK from n2 through the clock driver (loaded; not checked for function) | 3.27 s | 439 / 222 | 2,466 iterations and 328 MOS, about 5 % less; not adopted |
+| bound | the six slowest divider stages (Q5 to Q0) replaced by fixed levels, 210 MOS (loaded; not a working circuit) | 1.80 s | 430 / 214 | 2,350 iterations: the points a slot hardly change; about 1.6 s alone |
+
+The last row bounds what the divider can give. Its six slowest stages hold 126
+of the 336 devices but set only 2 to 8 % of the time points. The ring, the two
+fastest divider stages, the decoder and the pulse latch set the rest: of about
+470 accepted points a slot in a 6-slot run at tt, sorted by the node that moved
+fastest at each point, the ring stages take 119, the sharpener and CLK 78, the
+divider 201 (173 of them in its two fastest stages), the pulse latch and decoder
+50 and the switch 22. A slot therefore costs the MOS count times about 2,500
+Newton iterations, at about 3.3 us each, and 1.6 s a slot needs about 200 MOS
+devices with the same points. Solver options cannot close the gap, because the
+kit's gate-current model stops the looser ones. The best figure, 2.81 s a slot,
+stands.
 
 Each bench's CPU at tt in the CI run of commit 7a1358f (command logs of that
 run, schematic, all eight cores busy):
@@ -128,9 +183,11 @@ retry; the levers above are what was tried on the transient's CPU.
 A frame_fast run at a corner is therefore six transients of about 28 CPU
 minutes, a frame_slow run six of about 33, and a ripple run 42 CPU minutes.
 A sweep of the three corners and five mismatch samples of both speeds is
-about 100 transients, some 50 hours of CPU. CI runs the whole-circuit benches
-at tt only (frame_slow not even there); the rest refuse with their
-arithmetic and are meant to run with `make long`, which has not been run yet.
+about 100 transients, some 50 hours of CPU. CI runs frame_fast, power and the
+typical rows at tt, and ripple and startup at every corner. Adding frame_fast
+at ss_cold and ff_hot would add 336 CPU minutes, about 42 minutes of wall time
+on eight cores, and take CI past its 100 minutes. Those runs, frame_slow and
+the mismatch samples refuse with their arithmetic and run with `make long`.
 
 ## Use
 
@@ -142,8 +199,9 @@ From the project's root on a fresh machine:
 | `make typical` | runs the whole transistor circuit at the typical corner (bench frame_fast) and prints its figures |
 | `make cpu` | the CPU benchmark above |
 | `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
+| `make crossings` | runs the block benches at the specification's crossings (`scripts/crossings.toml`) and writes doc/crossings.rst |
 | `make signoff` | `signoff run` on each configuration in `signoff/`, as CI does (`.ci/run`) |
-| `make long` | the corner, mismatch and slow-mode runs that CI refuses, at most six ngspice at once; many hours |
+| `make long` | the corner, mismatch and slow-mode runs that CI refuses, at most six ngspice at once, and writes doc/long_runs.rst; many hours, and it can be stopped and started again (`--again` reruns what has run) |
 
 The open items are listed in `signoff/pending`.
 
