@@ -174,7 +174,8 @@ column names.
      - CI runs startup and ripple at all three corners. frame_fast at ss_cold and ff_hot (336 CPU
        minutes), frame_slow and the mismatch samples do not fit beside them and refuse with their
        arithmetic. ``make long`` runs them outside CI and keeps doc/long_runs.rst, failures included.
-       At ss_cold the kit's gate-current stops end most frame_fast runs
+       At ss_cold and ff_hot the solver stops end most frame_fast runs with the trapezoidal method;
+       the gear method ran the tested cases through at 35 % more CPU
        (doc/failures/solver_stops_corners.rst).
      - CI's log; doc/long_runs.rst
    * - L6

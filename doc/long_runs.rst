@@ -23,6 +23,13 @@ Commit ec065cd, started 2026-12-24 20:32 UTC with 1 ngspice processes at once, e
 * ff_hot: 2552 CPU s; pp_lsb 0.31051
   failure or retry: # code 127: the solver gave up at 6.797 us (see run/stopped.log); run again with the maximum step times 0.7
 
+ripple at ff_hot, integration method gear
+-----------------------------------------
+
+Commit 1a32b52, started 2026-12-24 22:06 UTC with 1 ngspice processes at once, ended 2026-12-24 23:04 UTC with exit status 0 after 59 min of wall time.
+
+* ff_hot: 3471 CPU s; pp_lsb 0.31111
+
 frame_fast at ss_cold
 ---------------------
 
@@ -35,18 +42,18 @@ Commit ec065cd, started 2026-12-24 20:32 UTC with 4 ngspice processes at once, e
   failure or retry: # code 255: the solver gave up at 280.185 us (see c255/stopped.log); run again with the maximum step times 0.7
   failure or retry: # code 254: the solver gave up at 432.630 us (see c254/stopped.log); run again with the maximum step times 0.7
   failure or retry: bench failed: code 1: doAnalyses: TRAN:  Timestep too small; time = 0.000351468, timestep = 8.75e-21: trouble with node "iref"
-  the bench failed as a whole; the codes that finished, measured from their records by
+  the bench gave no figures; the codes that finished, measured from their records by
   scripts/long.py with the bench's own measurement code:
   code 0 finished: 0.0004 mV, frame 228.22 us, 0 on-slots, 0 stray pulses
-  code 127 finished: 264.7545 mV, frame 228.20 us, 127 on-slots, 0 stray pulses
-  code 128 finished: 266.8521 mV, frame 228.20 us, 128 on-slots, 0 stray pulses
-  code 254 finished: 529.6311 mV, frame 228.20 us, 254 on-slots, 0 stray pulses
-  code 255 finished: 531.7162 mV, frame 228.20 us, 255 on-slots, 0 stray pulses
+  code 127 finished: 264.7545 mV, frame 228.20 us, 127 on-slots, 0 stray pulses, on-current 100.3677 nA, mean dt -0.280 ns
+  code 128 finished: 266.8521 mV, frame 228.20 us, 128 on-slots, 0 stray pulses, on-current 100.3726 nA, mean dt -0.277 ns
+  code 254 finished: 529.6311 mV, frame 228.20 us, 254 on-slots, 0 stray pulses, on-current 100.3909 nA, mean dt -0.331 ns
+  code 255 finished: 531.7162 mV, frame 228.20 us, 255 on-slots, 0 stray pulses, on-current 100.3908 nA, mean dt -0.327 ns
 
 frame_fast at ff_hot
 --------------------
 
-Commit ec065cd with uncommitted changes to the circuit or benches, started 2026-12-24 21:36 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
+Commit ec065cd with uncommitted changes under ip, benches or measure, started 2026-12-24 21:36 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
 
 * ff_hot: 850 CPU s; no figures
   failure or retry: # code 254: the solver gave up at 14.663 us (see c254/stopped.log); run again with the maximum step times 0.7
@@ -55,6 +62,14 @@ Commit ec065cd with uncommitted changes to the circuit or benches, started 2026-
   failure or retry: # code 1: the solver gave up at 25.035 us (see c1/stopped.log); run again with the maximum step times 0.7
   failure or retry: # code 255: the solver gave up at 38.713 us (see c255/stopped.log); run again with the maximum step times 0.7
   failure or retry: # code 127: the solver gave up at 40.499 us (see c127/stopped.log); run again with the maximum step times 0.7
+  the bench gave no figures; the codes that finished, measured from their records by
+  scripts/long.py with the bench's own measurement code:
+  code 0: did not finish
+  code 1: did not finish
+  code 127: did not finish
+  code 128: did not finish
+  code 254: did not finish
+  code 255: did not finish
 
 frame_fast at ff_hot, integration method gear
 ---------------------------------------------
@@ -63,10 +78,28 @@ Commit 71dd74d, started 2026-12-24 21:57 UTC with 6 ngspice processes at once, d
 
 * ff_hot: 0 CPU s; no figures
 
-frame_fast at tt, mismatch samples 1 to 1
+frame_fast at tt, mismatch samples 1 to 2
 -----------------------------------------
 
-Not started.
+Commit 71dd74d with uncommitted changes under ip, benches or measure, started 2026-12-24 22:05 UTC with 6 ngspice processes at once, ended 2026-12-24 23:15 UTC with exit status 1 after 70 min of wall time.
+
+* tt: 0 CPU s; no figures
+  failure or retry: bench failed: the nominal run is left out of this run of mismatch samples (JT_SAMPLES_ONLY=1)
+* tt_sample_1: 10447 CPU s; no figures
+  failure or retry: # code 128: the solver gave up at 135.684 us (see c128/stopped.log); run again with the maximum step times 0.7
+  failure or retry: # code 254: the solver gave up at 173.442 us (see c254/stopped.log); run again with the maximum step times 0.7
+  failure or retry: bench failed: code 254: doAnalyses: TRAN:  Timestep too small; time = 9.55324e-05, timestep = 8.75e-21: trouble with node "iref"
+  the bench gave no figures; the codes that finished, measured from their records by
+  scripts/long.py with the bench's own measurement code:
+  code 0 finished: 0.0005 mV, frame 155.82 us, 0 on-slots, 0 stray pulses
+  code 1 finished: 1.5782 mV, frame 155.82 us, 1 on-slots, 0 stray pulses, on-current 100.8120 nA, mean dt -0.917 ns
+  code 127 finished: 200.4356 mV, frame 155.82 us, 127 on-slots, 0 stray pulses, on-current 100.8146 nA, mean dt 1.052 ns
+  code 128 finished: 202.0320 mV, frame 155.82 us, 128 on-slots, 0 stray pulses, on-current 100.8237 nA, mean dt 1.055 ns
+  code 255 finished: 402.4236 mV, frame 155.82 us, 255 on-slots, 0 stray pulses, on-current 100.8082 nA, mean dt 1.022 ns
+* tt_sample_2: 9948 CPU s; err_lsb 0.14651, step_err_lsb 0.0038635, gain_err_pct 0.88336, stray_pulses 1, slot_count_errors 0
+  code 0: 0.0004 mV, 0.0001 nA, on-current 0.0000 nA, R_L 4.0149 MOhm, frame 187.20 us, 0 on-slots, 0 stray pulses, worst dt 0.000 ns, mean dt 0.000 ns
+  code 128: 201.5423 mV, 50.1986 nA, on-current 100.3972 nA, R_L 4.0149 MOhm, frame 187.19 us, 128 on-slots, 0 stray pulses, worst dt 1.662 ns, mean dt -1.659 ns
+  code 255: 401.9576 mV, 100.1164 nA, on-current 100.5091 nA, R_L 4.0149 MOhm, frame 187.17 us, 255 on-slots, 0 stray pulses, worst dt 1.737 ns, mean dt -1.737 ns
 
 frame_fast at ss_cold, integration method gear
 ----------------------------------------------

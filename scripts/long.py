@@ -39,6 +39,7 @@ CORES = 6
 RUNS = [
     ("ripple", "ss_cold", 0, "trap"),
     ("ripple", "ff_hot", 0, "trap"),
+    ("ripple", "ff_hot", 0, "gear"),
     ("frame_fast", "ss_cold", 0, "trap"),
     ("frame_fast", "ff_hot", 0, "trap"),
     ("frame_fast", "ff_hot", 0, "gear"),
@@ -114,6 +115,9 @@ def partial_codes(run, where):
             if "Timestep too small" in handle.read():
                 continue
         code = int(path.split("/")[-2][1:])
+        if not os.path.exists(os.path.join(os.path.dirname(path), "frame.dat")):
+            lines.append(f"  code {code}: did not finish")
+            continue
         try:
             record = read_wrdata(os.path.join(os.path.dirname(path), "frame.dat"), post.FRAME_COLUMNS)
             vdd = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}[where.split("_sample")[0]]
@@ -173,10 +177,11 @@ def record():
                 lines.append(f"  failure or retry: {line}")
             for line in extra:
                 lines.append(f"  {line}")
-            if failures and bench.startswith("frame") and not figures:
-                lines.append("  the bench failed as a whole; the codes that finished, measured from their records by")
+            partial = partial_codes(run, where) if failures and bench.startswith("frame") and not figures else []
+            if partial:
+                lines.append("  the bench gave no figures; the codes that finished, measured from their records by")
                 lines.append("  scripts/long.py with the bench's own measurement code:")
-                lines += partial_codes(run, where)
+                lines += partial
         lines.append("")
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")

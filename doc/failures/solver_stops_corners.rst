@@ -23,9 +23,19 @@ to test remedies (schematic, 2026-12-24):
   moves by 15 uV a step, and no node jumps. The internal gate, source and noise nodes
   of the PSP103 devices hold ordinary values.
 
+* xmu = 0.3, which damps the trapezoidal rule part of the way to backward Euler,
+  stops earlier, at 4.4 us, and a pin capacitance of 10 pF on IREF in place of 1 pF
+  stops at 23.5 us.
+* The gear method ran through: ripple at ff_hot to 40 us with 10 and 8 ns maximum
+  steps, and frame_fast code 127 at ss_cold to 70 us, past its stop at 53.7 us. Every
+  trapezoidal run at ff_hot had stopped by 41 us.
+
 A stop depends on the exact sequence of time steps, so a retry with another maximum
 step draws again, and a small change anywhere moves every later stop. The cause is
-taken to be the kit's gate-current model, as in doc/failures/simulator_tolerance.rst;
-no fix was found. Until one is, a run is retried once, ripple at ss_cold and ff_hot
-runs in CI because its runs there are known to pass, and frame_fast at the corners
-stays with `make long`, whose record lists every stop.
+taken to be the kit's gate-current model, as in doc/failures/simulator_tolerance.rst.
+Why gear avoids it was not established: damping alone (xmu) did not help. The remedy that these runs point to is the gear method, which costs 35 % more CPU (make cpu:
+3,425 against 2,544 Newton iterations a slot) and is tried on whole corner benches
+by `make long`. Until the typical figures have been rerun with it, the sign-off
+method stays trapezoidal, a run is retried once, ripple at ss_cold and ff_hot runs
+in CI because its runs there are known to pass, and frame_fast at the corners stays
+with `make long`, whose record lists every stop.

@@ -83,7 +83,23 @@ crossings` (doc/crossings.rst) and `make convergence` (doc/convergence.rst),
 made on 2026-12-24 at the commits that those files name, with the same circuit
 as the CI run above.
 
-LONG_TABLE
+| bench | corner or sample | commit, method | result | CPU |
+|---|---|---|---|---|
+| ripple | ss_cold | ec065cd, trap | pp 0.108 LSB (at most 0.5) | 2394 s |
+| ripple | ff_hot | ec065cd, trap | pp 0.311 LSB, after one stop at 6.8 us and its retry | 2552 s |
+| ripple | ff_hot | 1a32b52, gear | pp 0.311 LSB, no stop | 3471 s |
+| frame_fast | ss_cold | ec065cd, trap | failed: five codes stopped once, code 1 twice. The other five codes: 0 stray pulses, on-slots equal to the code, step 127 to 128 1.006 LSB, 254 to 255 1.000 LSB, codes 127 and 128 within 0.03 LSB of the line through 0 and 255 (1 LSB 2.085 mV) | 12194 s |
+| frame_fast | ff_hot | ec065cd, trap | every code stopped within 41 us; stopped by hand during the retries | 850 s |
+| frame_fast | tt sample 1 | 71dd74d, trap | failed: code 254 stopped twice. The other five codes: 0 stray pulses, codes 1, 127 and 128 within 0.02 LSB of the line through 0 and 255 | 10447 s |
+| frame_fast | tt sample 2 | 71dd74d, trap | err_lsb 0.147 (at most 0.75), step_err_lsb 0.004, gain +0.88 %; one isolated pulse of code 1 is 3.4 ns short, so stray_pulses is 1 | 9948 s |
+
+The levels behind the derived figures are in doc/long_runs.rst; the LSB of a
+failed run is taken from its own codes 0 and 255. The mismatch samples are not
+the nominal circuit: against the nominal run at tt (CI run of 7a1358f, the same
+circuit, on-current 100.42 nA and mean pulse dt -0.77 ns at code 255, frame
+205.2 us, R_L 3.999 MOhm), sample 1 gives 100.81 nA, +1.02 ns, 155.8 us and
+4.008 MOhm, and sample 2 gives 100.51 nA, -1.74 ns, 187.2 us and 4.015 MOhm. The
+ring's period moves most: its starved unit devices are small.
 
 The block benches pass every row at the five crossings of the specification's
 ranges (ss at 1.32 and 1.08 V and 0 C with wcs passives, ff at 1.08 V and 70 C
@@ -221,7 +237,7 @@ by `make`).
 | `ip/` | one SPICE subcircuit a file, `jt_dac` being the whole transistor circuit |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration |
 | `measure/` | the whole-circuit command benches, and frame averages, pulse audit, linearity, ripple and start-up from their records |
-| `scripts/` | `make cpu`, `make convergence` and the README's results table |
+| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long` and the README's results table |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures |
