@@ -79,8 +79,8 @@ frame_fast, frame_slow, ripple, power and startup are command benches
 (measure/bench.py). The frame benches copy their one-code deck once for each
 code of the linearity set and run the six transients side by side, one core
 each; power and startup run their two speeds side by side. A run that ngspice
-stops with "timestep too small" (doc/failures/simulator_tolerance.rst) is run
-once more with its maximum step times 0.7, and the bench's log says so; a
+stops with "timestep too small" (doc/failures/solver_stops_corners.rst) is run
+once more with the gear method in place of trap, and the bench's log says so; a
 second stop fails the bench. Because of their CPU time, frame_fast, ripple and
 power run in CI at the typical corner only; the other corners, the mismatch
 samples and frame_slow refuse with their arithmetic and run with `make long`.

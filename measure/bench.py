@@ -77,21 +77,17 @@ def run_codes(bench, codes, folder, root, header, netlist, jobs):
     run_decks(bench, runs, folder, root, header, netlist, jobs)
 
 
-TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 STOP_REASON = "Timestep too small"
-RETRY_STEP = 0.7
+# the retry of a stopped run: gear in place of trap, same steps (doc/failures/solver_stops_corners.rst)
+RETRY_OPTIONS = ".options method=gear"
 
 
-def with_step_scaled(deck, factor):
-    """The deck with the print and maximum steps of every tran line scaled by factor."""
-    def scaled(match):
-        step = f"{float(match.group(1).replace('n', 'e-9')) * factor:.4g}"
-        maximum = f"{float(match.group(3).replace('n', 'e-9')) * factor:.4g}"
-        return f"tran {step} {match.group(2)} 0 {maximum}"
-
-    if not TRAN_LINE.search(deck):
-        raise BenchError("the deck has no 'tran STEP STOP 0 MAXSTEP' line")
-    return TRAN_LINE.sub(scaled, deck)
+def with_retry_options(deck):
+    """The deck with RETRY_OPTIONS after the sign-off header, which they override."""
+    lines = deck.split("\n")
+    if len(lines) > 1 and lines[1].startswith(".include "):
+        return "\n".join(lines[:2] + [RETRY_OPTIONS] + lines[2:])
+    raise BenchError("the deck has no sign-off header include after its title")
 
 
 def name_of(work):
@@ -101,9 +97,9 @@ def name_of(work):
 def run_decks(bench, runs, folder, root, header, netlist, jobs):
     """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
 
-    A run that ngspice stops with "timestep too small" (doc/failures/simulator_tolerance.rst)
-    is run once more with its maximum step times RETRY_STEP; the stopped run's log is kept
-    as stopped.log and the retry is printed. A second stop fails the bench.
+    A run that ngspice stops with "timestep too small" (doc/failures/solver_stops_corners.rst)
+    is run once more with the gear method in place of trap (RETRY_OPTIONS); the stopped run's
+    log is kept as stopped.log and the retry is printed. A second stop fails the bench.
     """
     with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
         template = handle.read()
@@ -117,7 +113,7 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
             work = os.path.join(folder, name)
             deck = deck_for_code(template, code, root, header, netlist, slow)
             if attempt:
-                deck = with_step_scaled(deck, RETRY_STEP)
+                deck = with_retry_options(deck)
             process = start(work, deck)
             running[process.pid] = ((name, label, code, slow), attempt, work)
         pid, status, usage = os.wait4(-1, 0)
@@ -131,7 +127,7 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
             where = re.search(r"time = ([0-9.eE+-]+)", reason)
             at = f" at {float(where.group(1)) * 1e6:.3f} us" if where else ""
             print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), 'stopped.log')}); "
-                  f"run again with the maximum step times {RETRY_STEP}")
+                  f"run again with {RETRY_OPTIONS}")
             pending.append((run, 1))
         elif reason:
             failures.append(f"{label}: {reason}")

@@ -34,21 +34,21 @@ RECORD = "doc/long_runs.rst"
 CORES = 6
 
 # bench, corner, mismatch samples, integration method; the order is the order of value.
-# The gear runs test the remedy of doc/failures/solver_stops_corners.rst: they are not
-# the sign-off options, which use trap.
+# The gear runs use the remedy of doc/failures/solver_stops_corners.rst from the start: the
+# sign-off options use trap, and a run stopped with trap is run again with gear.
 RUNS = [
     ("ripple", "ss_cold", 0, "trap"),
     ("ripple", "ff_hot", 0, "trap"),
     ("ripple", "ff_hot", 0, "gear"),
     ("frame_fast", "ss_cold", 0, "trap"),
     ("frame_fast", "ff_hot", 0, "trap"),
-    ("frame_fast", "ff_hot", 0, "gear"),
     ("frame_fast", "tt", 2, "trap"),
     ("frame_fast", "ss_cold", 0, "gear"),
+    ("frame_fast", "ff_hot", 0, "gear"),
     ("frame_slow", "tt", 0, "trap"),
     ("frame_fast", "tt", 5, "trap"),
-    ("frame_slow", "ss_cold", 0, "trap"),
-    ("frame_slow", "ff_hot", 0, "trap"),
+    ("frame_slow", "ss_cold", 0, "gear"),
+    ("frame_slow", "ff_hot", 0, "gear"),
     ("frame_slow", "tt", 5, "trap"),
 ]
 PROCESSES = {"ripple": 1, "frame_fast": 6, "frame_slow": 6}

@@ -112,17 +112,16 @@ def test_deck_speed_can_be_set():
     assert ".param slow=1 code=128" in deck.splitlines()
 
 
-def test_step_scaling_touches_only_the_steps():
-    deck = "t\ntran 10n 1 0 10n\nlet x = 1\ntran 50n $tstop 0 50n\n"
-    scaled = bench.with_step_scaled(deck, 0.7).splitlines()
-    assert scaled[1] == "tran 7e-09 1 0 7e-09"
-    assert scaled[3] == "tran 3.5e-08 $tstop 0 3.5e-08"
-    assert scaled[2] == "let x = 1"
+def test_retry_options_follow_the_header():
+    deck = bench.deck_for_code(TEMPLATE, 128, "/p", "/h", "/n")
+    lines = bench.with_retry_options(deck).splitlines()
+    assert lines[1] == ".include /h" and lines[2] == ".options method=gear" and lines[3] == ".include /n"
+    assert len(lines) == len(deck.splitlines()) + 1
 
 
-def test_step_scaling_without_tran_line_fails():
+def test_retry_options_without_header_fail():
     with pytest.raises(bench.BenchError):
-        bench.with_step_scaled("t\ntran 10n 1\n", 0.7)
+        bench.with_retry_options("t\ntran 10n 1 0 10n\n")
 
 
 class FakeProcess:
@@ -154,14 +153,15 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     return started
 
 
-def test_a_stopped_run_is_retried_once_with_a_smaller_step(monkeypatch, tmp_path, capsys):
+def test_a_stopped_run_is_retried_once_with_gear(monkeypatch, tmp_path, capsys):
     started = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1e-4\n", "fine\n"])
     bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
     assert len(started) == 2
-    assert "tran 10n 1 0 10n" in started[0] and "tran 7e-09 1 0 7e-09" in started[1]
+    assert ".options method=gear" not in started[0] and started[1].splitlines()[2] == ".options method=gear"
+    assert "tran 10n 1 0 10n" in started[1]
     assert (tmp_path / "out" / "fast" / "stopped.log").exists()
     out = capsys.readouterr().out
-    assert "run again with the maximum step" in out and "gave up at 100.000 us" in out
+    assert "run again with .options method=gear" in out and "gave up at 100.000 us" in out
 
 
 def test_a_second_stop_fails(monkeypatch, tmp_path):

@@ -34,8 +34,10 @@ A stop depends on the exact sequence of time steps, so a retry with another maxi
 step draws again, and a small change anywhere moves every later stop. The cause is
 taken to be the kit's gate-current model, as in doc/failures/simulator_tolerance.rst.
 Why gear avoids it was not established: damping alone (xmu) did not help. The remedy that these runs point to is the gear method, which costs 35 % more CPU (make cpu:
-3,425 against 2,544 Newton iterations a slot) and is tried on whole corner benches
-by `make long`. Until the typical figures have been rerun with it, the sign-off
-method stays trapezoidal, a run is retried once, ripple at ss_cold and ff_hot runs
-in CI because its runs there are known to pass, and frame_fast at the corners stays
-with `make long`, whose record lists every stop.
+3,425 against 2,544 Newton iterations a slot). The sign-off method stays trapezoidal,
+because the typical runs in CI pass with it at the lower cost, and a stopped run is
+now run once more with gear in place of trap (measure/bench.py), no longer with a
+smaller maximum step, which only draws again. `make long` runs frame_fast and
+frame_slow at ss_cold and ff_hot with gear from the start, where trap stopped in
+almost every code; its record lists every stop. Gear and trap gave the same ripple
+at ff_hot, 0.311 LSB (doc/long_runs.rst).
