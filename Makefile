@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test typical cpu convergence crossings signoff long clean
+.PHONY: all venv test layout typical cpu convergence crossings signoff long clean
 
 all: venv
 
@@ -16,6 +16,12 @@ $(VENV)/.done: requirements.txt
 
 test: venv
 	python3 -m pytest -q tests
+
+# the drawn core, one GDS a cell in build/gds; CELLS="jt_load" draws one
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/draw.py
 
 typical: venv
 	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt
@@ -32,7 +38,7 @@ convergence: venv
 crossings: venv
 	python3 scripts/crossings.py
 
-signoff: venv
+signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the runs that CI refuses, at most six ngspice at once; writes doc/long_runs.rst
