@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test layout typical cpu convergence crossings signoff long clean
+.PHONY: all venv test layout rules pictures typical cpu convergence crossings signoff long clean
 
 all: venv
 
@@ -22,6 +22,15 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/draw.py
+
+# the kit's latch-up tie distance and wide-line spacing on every drawn cell
+DRAWN := jt_mirror jt_switch jt_load jt_ring
+rules: venv layout
+	python3 scripts/layout_rules.py $(DRAWN:%=build/gds/%.gds)
+
+# the pictures in doc/layout, from the GDS of make layout
+pictures: layout
+	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
 typical: venv
 	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt

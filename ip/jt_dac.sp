@@ -17,9 +17,10 @@ xsw pulse s p vcasc VDD VSS jt_switch
 xload p VSS jt_load
 xfilt p VOUT SLOW EN VDD VSS jt_filter
 
-* estimated wire loads until the blocks are drawn
+* estimated wire loads of the nets that leave the drawn cells
 * the bias lines and the clock cross the whole core, about 200 um each
-cw_vcasc vcasc VSS 3f
+* vcasc and s run only from the mirror to the switch, to be placed side by side, so the
+* drawn cells' own extraction carries them and no estimate is added
 cw_vrp vrp VSS 3f
 cw_vrn vrn VSS 3f
 cw_vlp vlp VSS 5f
@@ -44,7 +45,6 @@ cw_qb1 qb1 VSS 1f
 cw_qb0 qb0 VSS 1f
 * switch and load nets
 cw_pulse pulse VSS 1f
-cw_s s VSS 2f
 cw_p p VSS 5f
 
 .ends jt_dac

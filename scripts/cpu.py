@@ -5,7 +5,10 @@ supply ramp under reset through a number of slots after enable, with the
 solver options of signoff/jolt_trickle.toml, and prints the CPU time, time
 points and Newton iterations per slot with the MOS count.
 
-Usage: python3 scripts/cpu.py [--slots N] [--options "..."] [--folder build/cpu]
+With --extracted, the cells that signoff/jolt_trickle.toml lists with a layout
+are taken from their extracted netlists in build/extracted (`signoff extract`).
+
+Usage: python3 scripts/cpu.py [--slots N] [--options "..."] [--folder build/cpu] [--extracted]
 """
 
 import argparse
@@ -44,11 +47,17 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def mos_count(root, cell="jt_dac"):
+def netlist(root, name, drawn):
+    if name in drawn:
+        return os.path.join(root, "build", "extracted", f"{name}.spice")
+    return os.path.join(root, "ip", f"{name}.sp")
+
+
+def mos_count(root, drawn, cell="jt_dac"):
     """MOS devices in cell, counted through the project's own subcircuits."""
     devices, children = {}, {}
     for name in CELLS:
-        with open(os.path.join(root, "ip", f"{name}.sp")) as handle:
+        with open(netlist(root, name, drawn)) as handle:
             text = handle.read().replace("\n+", " ")
         for match in re.finditer(r"^\.subckt (\S+)(.*?)^\.ends", text, re.MULTILINE | re.DOTALL):
             lines = [line.split() for line in match.group(2).splitlines() if line[:1].lower() == "x"]
@@ -61,9 +70,9 @@ def mos_count(root, cell="jt_dac"):
     return total(cell)
 
 
-def deck(root, header, slots, max_step):
+def deck(root, header, slots, max_step, drawn):
     stop = WARM + slots * SLOT_TT
-    includes = "\n".join(f".include {root}/ip/{name}.sp" for name in CELLS)
+    includes = "\n".join(f".include {netlist(root, name, drawn)}" for name in CELLS)
     return f"""cpu: jt_dac at tt, fast mode, code 128
 {header}
 {includes}
@@ -93,6 +102,7 @@ def main(arguments):
     parser.add_argument("--options", default=None)
     parser.add_argument("--folder", default="build/cpu")
     parser.add_argument("--max-step", type=float, default=10e-9)
+    parser.add_argument("--extracted", action="store_true")
     args = parser.parse_args(arguments)
 
     root = os.getcwd()
@@ -100,10 +110,15 @@ def main(arguments):
     if not pdk_root:
         print("cpu failed: PDK_ROOT is not set", file=sys.stderr)
         return 1
+    with open(os.path.join(root, "signoff", "jolt_trickle.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")] if args.extracted else []
+    for name in drawn:
+        if not os.path.exists(netlist(root, name, drawn)):
+            print(f"cpu failed: no extracted netlist {netlist(root, name, drawn)} (signoff extract)", file=sys.stderr)
+            return 1
     options = args.options
     if options is None:
-        with open(os.path.join(root, "signoff", "jolt_trickle.toml"), "rb") as handle:
-            config = tomllib.load(handle)
         options = config["spice"]["options"]
         for name, value in config.get("vars", {}).items():
             options = options.replace(f"${name}", str(value))
@@ -115,7 +130,7 @@ def main(arguments):
     with open(os.path.join(args.folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk_root))
     with open(os.path.join(args.folder, "run.sp"), "w") as handle:
-        handle.write(deck(root, kit_header(pdk_root, options), args.slots, args.max_step))
+        handle.write(deck(root, kit_header(pdk_root, options), args.slots, args.max_step, drawn))
 
     with open(os.path.join(args.folder, "run.log"), "w") as log:
         process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.folder, stdout=log, stderr=subprocess.STDOUT)
@@ -150,7 +165,8 @@ def main(arguments):
     slots = args.slots
     points = figures["accepted"] + figures["rejected"]
     print(f"options: {options}")
-    print(f"mos_count = {mos_count(root)}")
+    print(f"extracted: {' '.join(drawn) if drawn else 'none'}")
+    print(f"mos_count = {mos_count(root, drawn)}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_slot = {cpu / slots:.3f}")
     print(f"accepted_per_slot = {figures['accepted'] / slots:.1f}")
