@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test layout rules pictures typical cpu convergence crossings signoff long clean
+.PHONY: all venv test layout rules extracted pictures typical cpu convergence crossings signoff long clean
 
 all: venv
 
@@ -28,6 +28,12 @@ DRAWN := jt_mirror jt_switch jt_load jt_ring
 rules: venv layout
 	python3 scripts/layout_rules.py $(DRAWN:%=build/gds/%.gds)
 
+# Magic's extraction of the drawn cells, fingers merged, for the whole-circuit benches
+extracted: venv layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
+	mkdir -p build/merged
+	for cell in $(DRAWN); do python3 scripts/merge_fingers.py build/extracted/$$cell.spice ip/$$cell.sp build/merged/$$cell.spice || exit 1; done
+
 # the pictures in doc/layout, from the GDS of make layout
 pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
@@ -35,8 +41,8 @@ pictures: layout
 typical: venv
 	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt
 
-cpu: venv
-	python3 scripts/cpu.py
+cpu: venv extracted
+	python3 scripts/cpu.py --extracted
 
 # the block benches by default; BENCHES="frame_fast" adds a whole-circuit run
 BENCHES ?= pulse_edge ring divider decode_timing
@@ -47,7 +53,7 @@ convergence: venv
 crossings: venv
 	python3 scripts/crossings.py
 
-signoff: venv layout
+signoff: venv extracted
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the runs that CI refuses, at most six ngspice at once; writes doc/long_runs.rst

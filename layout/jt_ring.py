@@ -15,8 +15,9 @@ STAGES = 5
 PITCH = 3.6
 X0 = 3.0
 
-# sharpener starving units, one column each
+# starving units, one column each
 UNIT_PITCH = 0.9
+STAGE_UNITS = 2
 UNITS_FIRST = 4
 UNITS_SECOND = 16
 
@@ -103,17 +104,24 @@ def draw(sheet):
     # ring stages
     def stage(index):
         x = X0 + index * PITCH
-        low_n = column("nmos", 0.15, 10, x, Y_LONG_N)
         switch_n = column("nmos", 0.15, 0.13, x, Y_SWITCH_N)
         switch_p = column("pmos", 0.15, 0.13, x, Y_SWITCH_P)
-        long_p = column("pmos", 0.3, 1, x, Y_LONG_P)
 
-        to_vss(x, low_n[0])
+        # starving devices, two unit columns a side joined at their inner pads
+        units_n = [column("nmos", 0.15, 10, x + k * UNIT_PITCH, Y_LONG_N) for k in range(STAGE_UNITS)]
+        units_p = [column("pmos", 0.3, 1, x + k * UNIT_PITCH, Y_LONG_P) for k in range(STAGE_UNITS)]
+        right = x + (STAGE_UNITS - 1) * UNIT_PITCH + 0.3
+        for k in range(STAGE_UNITS):
+            to_vss(x + k * UNIT_PITCH, units_n[k][0])
+            to_vdd(x + k * UNIT_PITCH, units_p[k][1])
+        low_n, long_p = units_n[0], units_p[0]
+        box("Metal1", x, low_n[1][1], right, low_n[1][3])
+        box("Metal1", x, long_p[0][1], right, long_p[0][3])
+
         if index > 0:
             strap(x, low_n[1][1], switch_n[0][3])
         strap(x, switch_n[1][1], switch_p[0][3])
         strap(x, switch_p[1][1], long_p[0][3])
-        to_vdd(x, long_p[1])
 
         # output one pitch to the right on Metal2, into the next stage's input contact
         gate_input(x, [switch_n[2], switch_p[2]])

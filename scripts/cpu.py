@@ -6,7 +6,7 @@ solver options of signoff/jolt_trickle.toml, and prints the CPU time, time
 points and Newton iterations per slot with the MOS count.
 
 With --extracted, the cells that signoff/jolt_trickle.toml lists with a layout
-are taken from their extracted netlists in build/extracted (`signoff extract`).
+are taken from the extracted netlists that it names (`make extracted`).
 
 Usage: python3 scripts/cpu.py [--slots N] [--options "..."] [--folder build/cpu] [--extracted]
 """
@@ -49,7 +49,7 @@ def spiceinit(pdk_root):
 
 def netlist(root, name, drawn):
     if name in drawn:
-        return os.path.join(root, "build", "extracted", f"{name}.spice")
+        return os.path.join(root, drawn[name])
     return os.path.join(root, "ip", f"{name}.sp")
 
 
@@ -89,8 +89,10 @@ rusage all
 resume
 echo measured_done
 rusage all
-meas tran clock_first when v(xdut.clk)=0.6 rise=1
-meas tran clock_check when v(xdut.clk)=0.6 rise={slots - 4} from={WARM:.6g}
+meas tran clock_first when v(xdut.clk)=0.6 rise=1 from={WARM:.6g}
+meas tran clock_check when v(xdut.clk)=0.6 rise={slots // 2} from={WARM:.6g}
+let period = (clock_check - clock_first)/{slots // 2 - 1}
+print period
 .endc
 .end
 """
@@ -112,10 +114,10 @@ def main(arguments):
         return 1
     with open(os.path.join(root, "signoff", "jolt_trickle.toml"), "rb") as handle:
         config = tomllib.load(handle)
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")] if args.extracted else []
+    drawn = {cell["name"]: cell["extracted"] for cell in config.get("cell", []) if cell.get("layout")} if args.extracted else {}
     for name in drawn:
         if not os.path.exists(netlist(root, name, drawn)):
-            print(f"cpu failed: no extracted netlist {netlist(root, name, drawn)} (signoff extract)", file=sys.stderr)
+            print(f"cpu failed: no extracted netlist {netlist(root, name, drawn)} (make extracted)", file=sys.stderr)
             return 1
     options = args.options
     if options is None:
@@ -156,18 +158,22 @@ def main(arguments):
             print(f"cpu failed: no '{pattern}' in both reports of {args.folder}/run.log", file=sys.stderr)
             return 1
         figures[key] = float(second.group(1)) - float(first.group(1))
-    if re.search(r"clock_first.*failed|clock_check.*failed", text):
-        print(f"cpu failed: the ring made fewer than {args.slots - 4} clock periods after {WARM * 1e6:.0f} us",
+    period = re.search(r"^period = ([0-9.eE+-]+)", text, re.MULTILINE)
+    if re.search(r"clock_first.*failed|clock_check.*failed", text) or not period:
+        print(f"cpu failed: the ring made fewer than {args.slots // 2} clock periods after {WARM * 1e6:.0f} us",
               file=sys.stderr)
         return 1
     cpu = figures["cpu"]
 
-    slots = args.slots
+    # the slots are the ring's own periods in the measured window, not SLOT_TT
+    slots = args.slots * SLOT_TT / float(period.group(1))
     points = figures["accepted"] + figures["rejected"]
     print(f"options: {options}")
     print(f"extracted: {' '.join(drawn) if drawn else 'none'}")
     print(f"mos_count = {mos_count(root, drawn)}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"slot_us = {float(period.group(1)) * 1e6:.4f}")
+    print(f"slots = {slots:.1f}")
     print(f"cpu_s_per_slot = {cpu / slots:.3f}")
     print(f"accepted_per_slot = {figures['accepted'] / slots:.1f}")
     print(f"rejected_per_slot = {figures['rejected'] / slots:.1f}")
