@@ -197,3 +197,30 @@ column names.
      - The mirror's gates are on the IREF net, and every whole-circuit transient starts from a supply
        ramp under reset, with the filter nodes set by .ic.
      - startup and power benches
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D1
+     - The drawn ring ran at 0.667 MHz in fast mode at tt against 1.248 MHz on the schematic, because
+       each node carried 2.1 to 3.7 fF of wiring beside its 2.23 fF timing capacitor. The frame would
+       have stretched by 1.9, and ripple with it (doc/failures/ring_wiring_load.rst).
+     - serious
+     - Each ring stage mirrors two units of the starving current; 1.424 MHz on the extracted ring.
+     - rows ring_frequency_alone (signoff/jt_ring.toml) and ring_ratio, ripple, startup on the extracted core
+   * - D2
+     - Magic extracts every finger of a device as a MOS of its own: the drawn ring held 78 MOS against
+       32 in its schematic, about 14 % more devices for every whole-circuit transient.
+     - minor
+     - The benches simulate the extraction with parallel fingers merged into one device named as in the
+       schematic (scripts/merge_fingers.py); make cpu on it gives the schematic's points a slot.
+     - make cpu; tests/test_merge_fingers.py

@@ -78,15 +78,30 @@ def run_codes(bench, codes, folder, root, header, netlist, jobs):
 
 
 STOP_REASON = "Timestep too small"
-# the retry of a stopped run: gear in place of trap, same steps (doc/failures/solver_stops_corners.rst)
-RETRY_OPTIONS = ".options method=gear"
+METHOD = re.compile(r"\bmethod=(\w+)")
 
 
-def with_retry_options(deck):
-    """The deck with RETRY_OPTIONS after the sign-off header, which they override."""
+def retry_options(header):
+    """The .options lines of the retries: the other integration method than the header's,
+    then backward Euler (gear of first order).
+
+    A stop depends on the exact history of time steps, and the kit's gate-current model
+    stops trap at some places and gear at others (doc/failures/solver_stops_corners.rst).
+    """
+    try:
+        with open(header) as handle:
+            found = METHOD.findall(handle.read())
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header}: {error}") from error
+    method = found[-1] if found else "trap"
+    return [f".options method={'trap' if method == 'gear' else 'gear'}", ".options method=gear maxord=1"]
+
+
+def with_retry_options(deck, options):
+    """The deck with the retry's options after the sign-off header, which they override."""
     lines = deck.split("\n")
     if len(lines) > 1 and lines[1].startswith(".include "):
-        return "\n".join(lines[:2] + [RETRY_OPTIONS] + lines[2:])
+        return "\n".join(lines[:2] + [options] + lines[2:])
     raise BenchError("the deck has no sign-off header include after its title")
 
 
@@ -98,12 +113,14 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
     """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
 
     A run that ngspice stops with "timestep too small" (doc/failures/solver_stops_corners.rst)
-    is run once more with the gear method in place of trap (RETRY_OPTIONS); the stopped run's
-    log is kept as stopped.log and the retry is printed. A second stop fails the bench.
+    is run again with the other integration method (trap and gear), and after a second stop
+    with backward Euler (retry_options); each stopped run's log is kept as stopped.log,
+    stopped2.log, and each retry is printed. A third stop fails the bench.
     """
     with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
         template = handle.read()
 
+    retries = retry_options(header)
     pending = [(run, 0) for run in runs]
     running = {}
     failures = []
@@ -113,7 +130,7 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
             work = os.path.join(folder, name)
             deck = deck_for_code(template, code, root, header, netlist, slow)
             if attempt:
-                deck = with_retry_options(deck)
+                deck = with_retry_options(deck, retries[attempt - 1])
             process = start(work, deck)
             running[process.pid] = ((name, label, code, slow), attempt, work)
         pid, status, usage = os.wait4(-1, 0)
@@ -121,14 +138,15 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
             continue
         run, attempt, work = running.pop(pid)
         label = run[1]
-        reason = finish(work, status, usage, label if not attempt else f"{label}, retry")
-        if reason and STOP_REASON in reason and not attempt:
-            os.replace(os.path.join(work, "run.log"), os.path.join(work, "stopped.log"))
+        reason = finish(work, status, usage, label if not attempt else f"{label}, retry {attempt}")
+        if reason and STOP_REASON in reason and attempt < len(retries):
+            kept = "stopped.log" if not attempt else f"stopped{attempt + 1}.log"
+            os.replace(os.path.join(work, "run.log"), os.path.join(work, kept))
             where = re.search(r"time = ([0-9.eE+-]+)", reason)
             at = f" at {float(where.group(1)) * 1e6:.3f} us" if where else ""
-            print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), 'stopped.log')}); "
-                  f"run again with {RETRY_OPTIONS}")
-            pending.append((run, 1))
+            print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), kept)}); "
+                  f"run again with {retries[attempt]}")
+            pending.append((run, attempt + 1))
         elif reason:
             failures.append(f"{label}: {reason}")
     if failures:

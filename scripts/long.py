@@ -34,8 +34,8 @@ RECORD = "doc/long_runs.rst"
 CORES = 6
 
 # bench, corner, mismatch samples, integration method; the order is the order of value.
-# The gear runs use the remedy of doc/failures/solver_stops_corners.rst from the start: the
-# sign-off options use trap, and a run stopped with trap is run again with gear.
+# The gear runs start with the other method of doc/failures/solver_stops_corners.rst: the
+# sign-off options use trap, and a stopped run is run again with the other method.
 RUNS = [
     ("ripple", "ss_cold", 0, "trap"),
     ("ripple", "ff_hot", 0, "trap"),

@@ -3,11 +3,15 @@
 Usage: python3 scripts/results_table.py RUN_NAME [build/signoff/jolt_trickle]
 
 The table is signoff's own spec/table.md of that run, with the source of every
-figure (schematic, extracted or model) taken from spec/values.csv. It replaces
-everything between the two marker lines of README.md.
+figure (schematic, extracted or model) taken from spec/values.csv, followed by
+one line a drawn cell from the reports of the cells' own configurations beside
+it (build/signoff/jt_*). It replaces everything between the two marker lines of
+README.md.
 """
 
 import csv
+import glob
+import json
 import os
 import sys
 
@@ -21,6 +25,29 @@ def sources(folder):
         for row in csv.DictReader(handle):
             found.setdefault(row["row"], set()).add(row["netlist"] or "not measured")
     return found
+
+
+def drawn_cells(folder):
+    """Rows of the drawn cells' table, from the reports of their own configurations."""
+    rows = ["| cell | verdict | DRC | LVS | area | wiring | row | worst | limit | at |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for path in sorted(glob.glob(os.path.join(os.path.dirname(os.path.normpath(folder)), "jt_*", "report.json"))):
+        with open(path) as handle:
+            report = json.load(handle)
+        cell = report["name"]
+        checks = report["checks"]
+        figures = report["figures"]
+        with open(os.path.join(os.path.dirname(path), "spec", "values.csv")) as handle:
+            values = list(csv.DictReader(handle))
+        row = values[0]["row"]
+        netlists = "/".join(sorted({v["netlist"] for v in values if v["row"] == row}))
+        text = next(item["text"] for item in checks["spec"]["items"] if item["name"] == row)
+        worst, rest = text.split(" (", 1)
+        limit, rest = rest.split(")", 1)
+        where = rest.split(";", 1)[0].replace(" at ", "", 1).strip()
+        rows.append(f"| {cell} | {report['verdict']} | {checks['drc']['status']} | {checks['lvs']['status']} | "
+                    f"{figures[cell + '.area_um2']:.0f} um2 | {figures[cell + '.wiring_fF']:.1f} fF | {row} | "
+                    f"{worst} | {limit} | {where} ({netlists}) |")
+    return rows
 
 
 def main(arguments):
@@ -39,6 +66,11 @@ def main(arguments):
             f"Figures of {run}, copied from signoff's table of that run. Source of each measured row: {listed}.",
             "",
             table,
+            "",
+            "Drawn cells, each from its own configuration in the same run (signoff/jt_*.toml; extracted layout, "
+            "three corners):",
+            "",
+            *drawn_cells(folder),
             END,
         ]
     )

@@ -114,14 +114,30 @@ def test_deck_speed_can_be_set():
 
 def test_retry_options_follow_the_header():
     deck = bench.deck_for_code(TEMPLATE, 128, "/p", "/h", "/n")
-    lines = bench.with_retry_options(deck).splitlines()
+    lines = bench.with_retry_options(deck, ".options method=gear").splitlines()
     assert lines[1] == ".include /h" and lines[2] == ".options method=gear" and lines[3] == ".include /n"
     assert len(lines) == len(deck.splitlines()) + 1
 
 
 def test_retry_options_without_header_fail():
     with pytest.raises(bench.BenchError):
-        bench.with_retry_options("t\ntran 10n 1 0 10n\n")
+        bench.with_retry_options("t\ntran 10n 1 0 10n\n", ".options method=gear")
+
+
+@pytest.mark.parametrize("options, retry", [("klu method=trap reltol=1e-4", "gear"), ("klu method=gear", "trap"),
+                                            ("klu reltol=1e-4", "gear")])
+def test_the_retry_takes_the_other_method(tmp_path, options, retry):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.option seed=1 {options}\n.temp 27\n")
+    assert bench.retry_options(str(header)) == [f".options method={retry}", ".options method=gear maxord=1"]
+
+
+def test_retry_options_of_a_missing_header_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.retry_options(str(tmp_path / "none.spice"))
+
+
+HEADER = "header.spice"
 
 
 class FakeProcess:
@@ -150,12 +166,13 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     monkeypatch.setattr(bench.os, "wait4", lambda pid, options: (queue.pop(0), 0, Usage()))
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "power.sp").write_text("power: test\n.param slow=0 code=128\ntran 10n 1 0 10n\n.end\n")
+    (tmp_path / "header.spice").write_text("* tt\n.option seed=1 klu method=trap\n")
     return started
 
 
 def test_a_stopped_run_is_retried_once_with_gear(monkeypatch, tmp_path, capsys):
     started = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1e-4\n", "fine\n"])
-    bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+    bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
     assert len(started) == 2
     assert ".options method=gear" not in started[0] and started[1].splitlines()[2] == ".options method=gear"
     assert "tran 10n 1 0 10n" in started[1]
@@ -164,15 +181,24 @@ def test_a_stopped_run_is_retried_once_with_gear(monkeypatch, tmp_path, capsys):
     assert "run again with .options method=gear" in out and "gave up at 100.000 us" in out
 
 
-def test_a_second_stop_fails(monkeypatch, tmp_path):
+def test_a_second_stop_is_retried_with_backward_euler(monkeypatch, tmp_path, capsys):
     stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
-    fake_ngspice(monkeypatch, tmp_path, [stop, stop])
+    started = fake_ngspice(monkeypatch, tmp_path, [stop, stop, "fine\n"])
+    bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
+    assert [deck.splitlines()[2] for deck in started[1:]] == [".options method=gear", ".options method=gear maxord=1"]
+    assert (tmp_path / "out" / "fast" / "stopped2.log").exists()
+    assert "run again with .options method=gear maxord=1" in capsys.readouterr().out
+
+
+def test_a_third_stop_fails(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
+    fake_ngspice(monkeypatch, tmp_path, [stop, stop, stop])
     with pytest.raises(bench.BenchError):
-        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     started = fake_ngspice(monkeypatch, tmp_path, ["Error: no second FRAME edge\n", "fine\n"])
     with pytest.raises(bench.BenchError):
-        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), "/h", "/n", 1)
+        bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
     assert len(started) == 1

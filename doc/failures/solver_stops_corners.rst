@@ -33,11 +33,18 @@ to test remedies (schematic, 2026-12-24):
 A stop depends on the exact sequence of time steps, so a retry with another maximum
 step draws again, and a small change anywhere moves every later stop. The cause is
 taken to be the kit's gate-current model, as in doc/failures/simulator_tolerance.rst.
-Why gear avoids it was not established: damping alone (xmu) did not help. The remedy that these runs point to is the gear method, which costs 35 % more CPU (make cpu:
-3,425 against 2,544 Newton iterations a slot). The sign-off method stays trapezoidal,
-because the typical runs in CI pass with it at the lower cost, and a stopped run is
-now run once more with gear in place of trap (measure/bench.py), no longer with a
-smaller maximum step, which only draws again. `make long` runs frame_fast and
-frame_slow at ss_cold and ff_hot with gear from the start, where trap stopped in
-almost every code; its record lists every stop. Gear and trap gave the same ripple
-at ff_hot, 0.311 LSB (doc/long_runs.rst).
+Why gear avoids it was not established: damping alone (xmu) did not help. Gear is not immune either. On the drawn core (extracted cells), frame_fast code 0 at
+ss_cold run with gear stopped at 3.003 us, at the release of reset, again naming iref,
+and the same deck with trap ran through to 8 us; the stop repeats exactly. Each method
+therefore stops at places where the other does not. The sign-off method stays trapezoidal,
+because the typical runs in CI pass with it at 35 % less CPU than gear (make cpu: 2,544
+against 3,425 Newton iterations a slot). A stopped run is run again with the other method,
+and after a second stop with backward Euler (gear with maxord=1), no longer with a smaller
+maximum step, which only draws again (measure/bench.py). Backward Euler ran through both
+gear stops above (ss_cold code 0 to 8 us, and the slow startup run at tt, which gear stopped
+at 7.1 us, to 60 us), and moved the pulse dt of pulse_edge at tt by 0.04 ns (-0.229 against
+-0.188 ns isolated, -0.274 against -0.232 ns merged, extracted core, 2026-12-25), which is
+under 0.01 LSB at code 128.
+`make long` runs frame_fast and frame_slow at ss_cold and ff_hot with gear from the start,
+where trap stopped in almost every code, and falls back to trap. Gear and trap gave the same
+ripple at ff_hot, 0.311 LSB (doc/long_runs.rst).

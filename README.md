@@ -75,6 +75,41 @@ pulse of frame_fast's second frame is audited against the falling CLK edges:
 the rows stray_pulses_fast and on_slots_fast count pulses off by more than 3 ns
 from a whole number of slots, and on-slots that differ from the code.
 
+## Layout
+
+The analog core's leaf cells are drawn by `layout/`, one klayout.db module a
+cell placing the kit's SG13_dev PCells, and `make layout` writes their GDS to
+`build/gds/` (not committed). Each drawn cell has a configuration of its own,
+`signoff/CELL.toml`, with the kit's DRC, LVS, capacitance extraction and one
+row on that cell alone, in the table above. The whole-circuit and block benches
+simulate Magic's extraction of the four drawn cells, in which the fingers of
+each device are merged back into one device named as in the schematic (`make
+extracted`, `scripts/merge_fingers.py`); the bias, divider, decoder, pulse latch
+and filter are still simulated from their schematics, and the nets between the
+cells keep their estimated wire loads in `ip/jt_dac.sp`. The cells are not yet
+placed into one core.
+
+| cell | size | area | matching as drawn |
+|---|---|---|---|
+| jt_mirror | 72.05 x 26.07 um | 1878 um2 | reference and output as two 2 um fingers each in one column, dummy A B B A dummy (common centroid), dummies tied to VDD |
+| jt_switch | 8.00 x 7.20 um | 58 um2 | the load branch and the dump branch, each with its switch, cascode and driver half, mirror images about S |
+| jt_load | 30.60 x 66.19 um | 2025 um2 | 20 serial rhigh segments of 61.75 um, with a dummy segment on VSS at each end |
+| jt_ring | 43.30 x 20.47 um | 886 um2 | the five stages as identical columns at one pitch, each with its cap_cmim; the sharpener's starving devices as unit columns |
+
+Pictures of the cells are in `doc/layout/` (`make pictures`). Drawn, the ring
+ran at half its schematic speed, because each node carried about as much wiring
+capacitance as its timing capacitor; its stages now mirror two units of the
+starving current, and the extracted ring runs at 1.424 MHz in fast mode at tt
+(doc/failures/ring_wiring_load.rst).
+
+The kit's latch-up tie distance (LU.b) and its spacing beside wide lines (M1.e,
+M1.f, M2.e to M5.f, TM2.bR) are also measured on every drawn cell by
+`scripts/layout_rules.py` (`make rules`, run in CI), which prints each violation
+with its place; its tests build small layouts just inside and just outside each
+distance. The planted layout fault `tests/faults/mirror_tie_missing.patch`
+leaves out the mirror's substrate-tie row, and both the kit's DRC (through
+signoff) and the rule script report LU.b.
+
 ## Runs outside CI
 
 These figures do not come from CI. They are schematic runs of `make long`
@@ -141,10 +176,16 @@ and prints the figures of those 20 slots:
 |---|---|---|---|---|
 | first circuit (review of the first landing) | 4.8 s | 430 / 210 | 3.7 | 444 |
 | this circuit, 10 ns maximum step (`make cpu` at commit 4ba652a, 2026-12-24) | 2.81 s | 466 / 231 | 3.65 | 336 |
+| drawn core, extracted, fingers merged (`make cpu` at commit e78743a, 2026-12-25, loaded) | 3.64 s loaded | 471 / 226 | 3.60 | 336 |
 | target of the corners work | 1.6 s | | | |
 
 The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
-a slot did not fall. The 1.6 s target is missed after three recorded attempts,
+a slot did not fall. `make cpu` now runs the extracted core (`make extracted`)
+and counts the ring's own periods as slots. With the drawn cells extracted and
+their fingers merged, a slot costs 2,509 Newton iterations against 2,544 on the
+schematic, so extraction adds no cost; the run was made beside six other
+ngspice runs, so its CPU seconds are the loaded figure (3.82 s for the
+schematic so loaded). Without the merge the ring alone would add 46 MOS. The 1.6 s target is missed after three recorded attempts,
 each on the same 20 slots (`scripts/cpu.py --options` or `--max-step`, or a
 copy of `ip/` with one cell changed, 2026-12-24, schematic, tt). Runs marked
 loaded were made beside six to eight other ngspice runs: the unchanged circuit
@@ -211,6 +252,10 @@ From the project's root on a fresh machine:
 | command | what it does |
 |---|---|
 | `make test` | runs the measurement code's tests |
+| `make layout` | draws the drawn cells into `build/gds/` (`CELLS="jt_ring"` draws one) |
+| `make rules` | the latch-up tie and wide-line spacing script on every drawn cell |
+| `make extracted` | extracts the drawn cells and merges their fingers for the benches |
+| `make pictures` | the pictures in `doc/layout/` |
 | `make typical` | runs the whole transistor circuit at the typical corner (bench frame_fast) and prints its figures |
 | `make cpu` | the CPU benchmark above |
 | `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
@@ -226,17 +271,18 @@ The project needs the sign-off command `signoff`, which judges every figure
 against the specification's limits. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 list. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with numpy, scipy, pytest and matplotlib (installed into `build/venv`
-by `make`).
+KLayout and Magic with the kit's technology files, and Python 3 with numpy,
+scipy, pytest, matplotlib and klayout (installed into `build/venv` by `make`).
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
 | `ip/` | one SPICE subcircuit a file, `jt_dac` being the whole transistor circuit |
+| `layout/` | the drawn cells, one klayout.db module a cell, and the drawing and picture scripts |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration |
 | `measure/` | the whole-circuit command benches, and frame averages, pulse audit, linearity, ripple and start-up from their records |
-| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long` and the README's results table |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the layout rule script, the finger merge of the extraction and the README's results table |
+| `signoff/` | the sign-off configuration of the whole IP, one for each drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures |
+| `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures, the long-run, crossing and convergence records, pictures of the drawn cells |
