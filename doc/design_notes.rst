@@ -81,8 +81,8 @@ code of the linearity set and run the six transients side by side, one core
 each; power and startup run their two speeds side by side. A run that ngspice
 stops with "timestep too small" (doc/failures/solver_stops_corners.rst) is run
 again with the other integration method (gear after trap, trap after gear),
-and after a second stop with backward Euler, and the bench's log says so; a
-third stop fails the bench. Because of their CPU time, frame_fast, ripple and
+and after a second stop with its own method and 0.7 times the maximum step,
+and the bench's log says so; a third stop fails the bench. Because of their CPU time, frame_fast, ripple and
 power run in CI at the typical corner only; the other corners, the mismatch
 samples and frame_slow refuse with their arithmetic and run with `make long`.
 

@@ -82,8 +82,8 @@ METHOD = re.compile(r"\bmethod=(\w+)")
 
 
 def retry_options(header):
-    """The .options lines of the retries: the other integration method than the header's,
-    then backward Euler (gear of first order).
+    """How each retry changes the deck: the other integration method than the header's,
+    then the header's own method with the maximum step times RETRY_STEP.
 
     A stop depends on the exact history of time steps, and the kit's gate-current model
     stops trap at some places and gear at others (doc/failures/solver_stops_corners.rst).
@@ -94,11 +94,30 @@ def retry_options(header):
     except OSError as error:
         raise BenchError(f"cannot read the header {header}: {error}") from error
     method = found[-1] if found else "trap"
-    return [f".options method={'trap' if method == 'gear' else 'gear'}", ".options method=gear maxord=1"]
+    return [f".options method={'trap' if method == 'gear' else 'gear'}", f"maximum step times {RETRY_STEP}"]
+
+
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
+RETRY_STEP = 0.7
+
+
+def with_step_scaled(deck, factor):
+    """The deck with the print and maximum steps of every tran line scaled by factor."""
+    def scaled(match):
+        step = f"{float(match.group(1).replace('n', 'e-9')) * factor:.4g}"
+        maximum = f"{float(match.group(3).replace('n', 'e-9')) * factor:.4g}"
+        return f"tran {step} {match.group(2)} 0 {maximum}"
+
+    if not TRAN_LINE.search(deck):
+        raise BenchError("the deck has no 'tran STEP STOP 0 MAXSTEP' line")
+    return TRAN_LINE.sub(scaled, deck)
 
 
 def with_retry_options(deck, options):
-    """The deck with the retry's options after the sign-off header, which they override."""
+    """The deck changed for a retry: options after the sign-off header, which they override,
+    or its steps scaled."""
+    if options.startswith("maximum step times "):
+        return with_step_scaled(deck, float(options.rsplit(" ", 1)[1]))
     lines = deck.split("\n")
     if len(lines) > 1 and lines[1].startswith(".include "):
         return "\n".join(lines[:2] + [options] + lines[2:])
@@ -114,8 +133,9 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
 
     A run that ngspice stops with "timestep too small" (doc/failures/solver_stops_corners.rst)
     is run again with the other integration method (trap and gear), and after a second stop
-    with backward Euler (retry_options); each stopped run's log is kept as stopped.log,
-    stopped2.log, and each retry is printed. A third stop fails the bench.
+    with its own method and a smaller maximum step (retry_options); each stopped run's log
+    is kept as stopped.log, stopped2.log, and each retry is printed. A third stop fails the
+    bench.
     """
     with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
         template = handle.read()

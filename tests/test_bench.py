@@ -129,7 +129,20 @@ def test_retry_options_without_header_fail():
 def test_the_retry_takes_the_other_method(tmp_path, options, retry):
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.option seed=1 {options}\n.temp 27\n")
-    assert bench.retry_options(str(header)) == [f".options method={retry}", ".options method=gear maxord=1"]
+    assert bench.retry_options(str(header)) == [f".options method={retry}", "maximum step times 0.7"]
+
+
+def test_step_scaling_touches_only_the_steps():
+    deck = "t\ntran 10n 1 0 10n\nlet x = 1\ntran 50n $tstop 0 50n\n"
+    scaled = bench.with_retry_options(deck, "maximum step times 0.7").splitlines()
+    assert scaled[1] == "tran 7e-09 1 0 7e-09"
+    assert scaled[3] == "tran 3.5e-08 $tstop 0 3.5e-08"
+    assert scaled[2] == "let x = 1"
+
+
+def test_step_scaling_without_tran_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.with_step_scaled("t\ntran 10n 1\n", 0.7)
 
 
 def test_retry_options_of_a_missing_header_fail(tmp_path):
@@ -181,13 +194,14 @@ def test_a_stopped_run_is_retried_once_with_gear(monkeypatch, tmp_path, capsys):
     assert "run again with .options method=gear" in out and "gave up at 100.000 us" in out
 
 
-def test_a_second_stop_is_retried_with_backward_euler(monkeypatch, tmp_path, capsys):
+def test_a_second_stop_is_retried_with_a_smaller_step(monkeypatch, tmp_path, capsys):
     stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
     started = fake_ngspice(monkeypatch, tmp_path, [stop, stop, "fine\n"])
     bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
-    assert [deck.splitlines()[2] for deck in started[1:]] == [".options method=gear", ".options method=gear maxord=1"]
+    assert started[1].splitlines()[2] == ".options method=gear" and "tran 10n 1 0 10n" in started[1]
+    assert ".options method=gear" not in started[2] and "tran 7e-09 1 0 7e-09" in started[2]
     assert (tmp_path / "out" / "fast" / "stopped2.log").exists()
-    assert "run again with .options method=gear maxord=1" in capsys.readouterr().out
+    assert "run again with maximum step times 0.7" in capsys.readouterr().out
 
 
 def test_a_third_stop_fails(monkeypatch, tmp_path):

@@ -38,13 +38,14 @@ ss_cold run with gear stopped at 3.003 us, at the release of reset, again naming
 and the same deck with trap ran through to 8 us; the stop repeats exactly. Each method
 therefore stops at places where the other does not. The sign-off method stays trapezoidal,
 because the typical runs in CI pass with it at 35 % less CPU than gear (make cpu: 2,544
-against 3,425 Newton iterations a slot). A stopped run is run again with the other method,
-and after a second stop with backward Euler (gear with maxord=1), no longer with a smaller
-maximum step, which only draws again (measure/bench.py). Backward Euler ran through both
-gear stops above (ss_cold code 0 to 8 us, and the slow startup run at tt, which gear stopped
-at 7.1 us, to 60 us), and moved the pulse dt of pulse_edge at tt by 0.04 ns (-0.229 against
--0.188 ns isolated, -0.274 against -0.232 ns merged, extracted core, 2026-12-25), which is
-under 0.01 LSB at code 128.
+against 3,425 Newton iterations a slot). A stopped run is run again with the other method, and after a
+second stop with its own method and 0.7 times the maximum step, which changes the history
+and draws again (measure/bench.py). Backward Euler (gear with maxord=1) ran both gear stops
+above through (ss_cold code 0 to 8 us, and the slow startup run at tt, which gear stopped
+at 7.1 us, to 60 us) and moved the pulse dt of pulse_edge at tt by only 0.04 ns (-0.229
+against -0.188 ns isolated, extracted core, 2026-12-25), but make cpu with it had not
+reached the end of its 30 us warm-up after 11 minutes, against about 3 minutes with trap,
+so it is no retry.
 `make long` runs frame_fast and frame_slow at ss_cold and ff_hot with gear from the start,
 where trap stopped in almost every code, and falls back to trap. Gear and trap gave the same
 ripple at ff_hot, 0.311 LSB (doc/long_runs.rst).

@@ -145,21 +145,20 @@ and startup move by at most 0.003 ns (pulse dt), 0.0002 slot (decode) and 0.001
 (ring ratio); the whole-circuit frame, ripple and power figures have not been
 rerun that way.
 
-### Solver stops at the corners
+### Solver stops
 
-Off the typical corner, ngspice stops many whole-circuit runs with "timestep
-too small", always naming the node iref: at ss_cold five of the six frame_fast
-codes stopped, and one stopped again on its retry, so the bench failed; at
-ff_hot all six stopped within 41 us of the start. A stop depends on the exact
-history of time steps, so a retry draws again. The stop of ripple at ff_hot
-repeats exactly and was used to test remedies: itl4 and gmin leave it where it
-is, and Newton fails there at every step down to 1e-20 s
-(doc/failures/solver_stops_corners.rst). The gear method ran three such cases
-through (ripple at ff_hot to 40 us with 10 and 8 ns maximum steps, frame_fast
-code 127 at ss_cold to 70 us), where every trapezoidal run at ff_hot had
-stopped by 41 us. Gear costs 35 % more CPU (table below), so it is not yet the
-sign-off method: adopting it needs the tt figures rerun, and CI has no time left
-for the corner frame runs in either case.
+ngspice stops many whole-circuit runs with "timestep too small", always naming
+the node iref, most often off the typical corner: on the schematic at ss_cold
+five of the six frame_fast codes stopped, and at ff_hot all six stopped within
+41 us of the start. A stop depends on the exact history of time steps, and
+Newton fails there at every step down to 1e-20 s; itl4 and gmin leave it where
+it is (doc/failures/solver_stops_corners.rst). Gear ran the schematic's
+trapezoidal stops through, but on the extracted core it stopped where trap did
+not (ss_cold code 0 at 3.0 us, the slow startup run at tt at 7.1 us).
+Backward Euler ran both through but costs several times the CPU. The sign-off
+method stays trapezoidal, which costs 35 % less CPU than gear; a stopped run is
+run again with the other method, then with its own method and 0.7 times the
+maximum step, and only a third stop fails a bench.
 
 ## CPU time
 
