@@ -96,11 +96,12 @@ placed into one core.
 | jt_load | 30.60 x 66.19 um | 2025 um2 | 20 serial rhigh segments of 61.75 um, with a dummy segment on VSS at each end |
 | jt_ring | 43.30 x 20.47 um | 886 um2 | the five stages as identical columns at one pitch, each with its cap_cmim; the sharpener's starving devices as unit columns |
 
-Pictures of the cells are in `doc/layout/` (`make pictures`). Drawn, the ring
-ran at half its schematic speed, because each node carried about as much wiring
-capacitance as its timing capacitor; its stages now mirror two units of the
-starving current, and the extracted ring runs at 1.424 MHz in fast mode at tt
-(doc/failures/ring_wiring_load.rst).
+Pictures of the cells in `doc/layout/` are written by `layout/png.py` (`make
+pictures`). Drawn, the ring ran at half its schematic speed, because each node
+carried about as much wiring capacitance as its timing capacitor; its stages now
+mirror two units of the starving current, and the ring block bench gives 1.424
+MHz in fast mode at tt on the extracted ring (signoff sim at commit e78743a,
+2026-12-25; doc/failures/ring_wiring_load.rst).
 
 The kit's latch-up tie distance (LU.b) and its spacing beside wide lines (M1.e,
 M1.f, M2.e to M5.f, TM2.bR) are also measured on every drawn cell by
@@ -112,11 +113,13 @@ signoff) and the rule script report LU.b.
 
 ## Runs outside CI
 
-These figures do not come from CI. They are schematic runs of `make long`
+These figures do not come from CI. They are runs of `make long`
 (doc/long_runs.rst, written by scripts/long.py from the runs' logs), `make
-crossings` (doc/crossings.rst) and `make convergence` (doc/convergence.rst),
-made on 2026-12-24 at the commits that those files name, with the same circuit
-as the CI run above.
+crossings` (doc/crossings.rst) and `make convergence` (doc/convergence.rst), at
+the commits that those files name. Runs at commits before e78743a simulate the
+schematic of the circuit before the layout, whose ring stages had one starving
+unit each and ran at 1.25 MHz at tt; from e78743a on, the drawn cells are
+extracted, as in CI.
 
 | bench | corner or sample | commit, method | result | CPU |
 |---|---|---|---|---|
