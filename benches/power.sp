@@ -31,8 +31,8 @@ delete all
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 set vh = "$&vh"
 let tframe2 = -1
-meas tran tframe1 when v(frame)=$vh rise=1
-meas tran tframe2 when v(frame)=$vh rise=2
+meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
+meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
 if tframe2 < 0
   echo "Error: no second FRAME edge"
   quit 3
@@ -42,7 +42,7 @@ set tstop = "$&tstop"
 echo "# frame $&tframe1 s to $&tframe2 s, run to $tstop s"
 stop when time > $tstop
 resume
-meas tran tframe3 when v(frame)=$vh rise=3
+meas tran tframe3 when v(frame)=$vh rise=3 from=3.5u
 meas tran isupply avg i(vdd) from=tframe2 to=tframe3
 let uw = -isupply*v(vdd)[length(v(vdd)) - 1]*1e6
 echo "power_uw = $&uw"

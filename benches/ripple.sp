@@ -35,8 +35,8 @@ delete all
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 set vh = "$&vh"
 let tframe2 = -1
-meas tran tframe1 when v(frame)=$vh rise=1
-meas tran tframe2 when v(frame)=$vh rise=2
+meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
+meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
 if tframe2 < 0
   echo "Error: no second FRAME edge"
   quit 3

@@ -3,8 +3,8 @@ Convergence of the sign-off figures
 
 Each row below was simulated twice at tt on the schematic, with the sign-off
 tolerances (reltol 1e-4, chgtol 1e-16) and with both four times tighter
-(reltol 2.5e-05, chgtol 2.5e-17), by `make convergence` at commit 71dd74d
-on 2026-12-24. A row that either run could not measure is marked so.
+(reltol 2.5e-05, chgtol 2.5e-17), by `make convergence` at commit 04eb59a
+on 2026-12-25. A row that either run could not measure is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -15,14 +15,14 @@ on 2026-12-24. A row that either run could not measure is marked so.
      - difference
      - unit
    * - decode_fast_path
-     - 0.0773628
-     - 0.0773753
-     - 1.25e-05
+     - 0.077277
+     - 0.077277
+     - 0
      - slot
    * - decode_ripple_path
-     - 0.323612
-     - 0.323388
-     - -0.000224
+     - 0.323196
+     - 0.323
+     - -0.000196
      - slot
    * - divider_count
      - 0.0
@@ -30,22 +30,22 @@ on 2026-12-24. A row that either run could not measure is marked so.
      - 0
      - counts
    * - pulse_dt_isolated
-     - -0.389611
-     - -0.387447
-     - 0.00216
+     - -0.188117
+     - -0.189941
+     - -0.00182
      - ns
    * - pulse_dt_merged
-     - -0.401636
-     - -0.402318
-     - -0.000682
+     - -0.232161
+     - -0.235006
+     - -0.00284
      - ns
    * - ring_ratio
-     - 4.42012
-     - 4.42109
-     - 0.00097
+     - 4.46911
+     - 4.46926
+     - 0.00015
      - 
    * - startup
-     - 0.05956
-     - 0.059549
-     - -1.1e-05
+     - 0.080041
+     - 0.080044
+     - 3e-06
      - frames

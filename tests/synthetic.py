@@ -8,7 +8,7 @@ VDD = 1.2
 RAMP = 0.01
 
 
-def pulse_train(codes, lead_slots=3, tail_slots=4, frame_slots=256, current=CURRENT, slot=SLOT):
+def pulse_train(codes, lead_slots=6, tail_slots=4, frame_slots=256, current=CURRENT, slot=SLOT):
     """FRAME and load current for frames that hold codes[0], codes[1], ...
 
     FRAME rises at the start of each frame and stays high for one slot. In the

@@ -231,3 +231,14 @@ def test_pulse_audit_without_a_clock_fails():
     grid, _, _, load, start, stop = audited([10, 10, 10])
     with pytest.raises(frames.MeasurementError, match="clock"):
         frames.pulse_audit(grid, load, np.zeros_like(grid), VDD, start, stop)
+
+
+def test_frame_pulse_at_reset_release_is_not_a_frame_edge():
+    # a 1 ns FRAME pulse at 3 us, as the divider's reset release can give, before the frames
+    plain_time, plain_frame, _ = pulse_train([0, 0, 0])
+    time = np.sort(np.concatenate([plain_time, [2.999e-6, 3.0e-6, 3.001e-6, 3.002e-6]]))
+    frame = np.interp(time, plain_time, plain_frame)
+    frame[(time >= 3.0e-6) & (time <= 3.001e-6)] = VDD
+    start, stop = frames.frame_window(time, frame, VDD)
+    assert start == pytest.approx((6 + 256) * SLOT, abs=0.02 * SLOT)
+    assert stop - start == pytest.approx(256 * SLOT, abs=0.02 * SLOT)

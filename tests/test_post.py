@@ -94,7 +94,7 @@ def test_ripple_bench_in_lsb(signoff_env, capsys):
     time, frame, load = pulse_train([127, 127, 127])
     level = 127 / 256 * CURRENT * RL
     lsb = level / 127
-    middle = (3 + 256 + 128) * SLOT
+    middle = (6 + 256 + 128) * SLOT
     vout = level + 0.25 * lsb * np.cos(2 * np.pi * (time - middle) / (25.6 * SLOT)) + 3.0 * time
     write_record(
         signoff_env / "ripple_run2.dat",
