@@ -1,7 +1,8 @@
 Convergence of the sign-off figures
 ===================================
 
-Each row below was simulated twice at tt on the schematic, with the sign-off
+Each row below was simulated twice at tt, with the drawn cells extracted as
+signoff/jolt_trickle.toml names them and the others from their schematics, with the sign-off
 tolerances (reltol 1e-4, chgtol 1e-16) and with both four times tighter
 (reltol 2.5e-05, chgtol 2.5e-17), by `make convergence` at commit 04eb59a
 on 2026-12-25. A row that either run could not measure is marked so.
