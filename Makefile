@@ -38,7 +38,7 @@ extracted: venv layout
 pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
-typical: venv
+typical: venv extracted
 	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt
 
 cpu: venv extracted
@@ -46,18 +46,18 @@ cpu: venv extracted
 
 # the block benches by default; BENCHES="frame_fast" adds a whole-circuit run
 BENCHES ?= pulse_edge ring divider decode_timing
-convergence: venv
+convergence: venv extracted
 	python3 scripts/convergence.py $(BENCHES)
 
 # the block benches at the specification's crossings, once; writes doc/crossings.rst
-crossings: venv
+crossings: venv extracted
 	python3 scripts/crossings.py
 
 signoff: venv extracted
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the runs that CI refuses, at most six ngspice at once; writes doc/long_runs.rst
-long: venv
+long: venv extracted
 	python3 scripts/long.py
 
 clean:
