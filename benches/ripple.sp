@@ -35,8 +35,16 @@ delete all
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 set vh = "$&vh"
 let tframe2 = -1
-meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
-meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
+* where the reset release left the divider at all ones, FRAME is already high at 3.5 us
+* and its first edge is taken there (doc/failures/frame_reset_pulse.rst)
+meas tran fwatch find v(frame) at=3.5u
+if fwatch > $vh
+  let tframe1 = 3.5e-6
+  meas tran tframe2 when v(frame)=$vh rise=1 from=3.5u
+else
+  meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
+  meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
+end
 if tframe2 < 0
   echo "Error: no second FRAME edge"
   quit 3

@@ -13,7 +13,14 @@ QB7 keeps tc low. At the release QB7 dips to 0.44 V (3.0072 us), and tc and FRAM
 The dip comes from stage 7's reset release. Why the extracted cells made it deep enough to
 pass through tc was not found; jt_tff and jt_decode are still simulated from their schematics.
 
-The benches now count FRAME edges from 3.5 us, after the release and before EN (the measures
-in the decks and frames.WATCH_FROM). The pulse itself stays open: a code register that samples
+At ss_cold the dip goes further: stage 7 toggles, the divider leaves reset at all ones, and
+FRAME stays high from the release until the first clock edge after EN (frame_fast at ss_cold
+with gear, make long at commit 35b4f68, where no code found a second FRAME edge). The benches
+now count FRAME rising edges from 3.5 us, after the release and before EN, and where FRAME is
+already high at 3.5 us they take its first edge there (the decks' measures and
+frames.WATCH_FROM). The frames that follow are the same in both cases, because the first
+clock after EN brings the count to zero either way.
+
+The pulse itself stays open: a code register that samples
 FRAME would see it, so it is listed in signoff/pending until the register is built and the
 pulse is removed or shown harmless to it.
