@@ -49,7 +49,8 @@ cws clks 0 4f
 .save v(vddf) v(clkf) v(clks) v(iref) i(vf) i(vs) i(vpl)
 
 .control
-* windows in rising clock edges after enable: fast 41 to 61, slow 31 to 41
+* windows in rising clock edges after enable: fast 61 to 81, slow 31 to 41; the fast copy
+* starts late enough that the faster drawn ring has settled at ff_lv_hot (12 us, 3.5 MHz)
 * the run goes on in steps until the slow window is complete, so it fits every corner
 stop when time=12u
 tran 20n 5m uic
@@ -58,8 +59,8 @@ let vh = vdd0/2
 let vlo = 0.1*vdd0
 let vhi = 0.9*vdd0
 let vstop = -vdd0
-let kf0 = 41
-let kf1 = 61
+let kf0 = 61
+let kf1 = 81
 let ks0 = 31
 let ks1 = 41
 let ten = 2.005e-6

@@ -44,11 +44,11 @@ Commit ec065cd, started 2026-12-24 20:32 UTC with 4 ngspice processes at once, e
   failure or retry: bench failed: code 1: doAnalyses: TRAN:  Timestep too small; time = 0.000351468, timestep = 8.75e-21: trouble with node "iref"
   the bench gave no figures; the codes that finished, measured from their records by
   scripts/long.py with the bench's own measurement code:
-  code 0 finished: 0.0004 mV, frame 228.22 us, 0 on-slots, 0 stray pulses
-  code 127 finished: 264.7545 mV, frame 228.20 us, 127 on-slots, 0 stray pulses, on-current 100.3677 nA, mean dt -0.280 ns
-  code 128 finished: 266.8521 mV, frame 228.20 us, 128 on-slots, 0 stray pulses, on-current 100.3726 nA, mean dt -0.277 ns
-  code 254 finished: 529.6311 mV, frame 228.20 us, 254 on-slots, 0 stray pulses, on-current 100.3909 nA, mean dt -0.331 ns
-  code 255 finished: 531.7162 mV, frame 228.20 us, 255 on-slots, 0 stray pulses, on-current 100.3908 nA, mean dt -0.327 ns
+  code 0: no figures (2 FRAME rising edges; frame 2 needs 3)
+  code 127: no figures (2 FRAME rising edges; frame 2 needs 3)
+  code 128: no figures (2 FRAME rising edges; frame 2 needs 3)
+  code 254: no figures (2 FRAME rising edges; frame 2 needs 3)
+  code 255: no figures (2 FRAME rising edges; frame 2 needs 3)
 
 frame_fast at ff_hot
 --------------------
@@ -70,13 +70,6 @@ Commit ec065cd with uncommitted changes under ip, benches or measure, started 20
   code 128: did not finish
   code 254: did not finish
   code 255: did not finish
-
-frame_fast at ff_hot, integration method gear
----------------------------------------------
-
-Commit 71dd74d, started 2026-12-24 21:57 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
-
-* ff_hot: 0 CPU s; no figures
 
 frame_fast at tt, mismatch samples 1 to 2
 -----------------------------------------
@@ -104,7 +97,26 @@ Commit 71dd74d with uncommitted changes under ip, benches or measure, started 20
 frame_fast at ss_cold, integration method gear
 ----------------------------------------------
 
-Not started.
+Commit 35b4f68, started 2026-12-25 03:54 UTC with 6 ngspice processes at once, ended 2026-12-25 04:15 UTC with exit status 1 after 21 min of wall time.
+
+* ss_cold: 6435 CPU s; no figures
+  failure or retry: # code 0: the solver gave up at 3.003 us (see c0/stopped.log); run again with .options method=trap
+  failure or retry: bench failed: code 0: Error; code 1: Error; code 255: Error; code 254: Error; code 128: Error; code 127: Error
+  the bench gave no figures; the codes that finished, measured from their records by
+  scripts/long.py with the bench's own measurement code:
+  code 0: did not finish
+  code 1: did not finish
+  code 127: did not finish
+  code 128: did not finish
+  code 254: did not finish
+  code 255: did not finish
+
+frame_fast at ff_hot, integration method gear
+---------------------------------------------
+
+Commit 35b4f68, started 2026-12-25 04:15 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
+
+* ff_hot: 0 CPU s; no figures
 
 frame_slow at tt
 ----------------
@@ -116,13 +128,13 @@ frame_fast at tt, mismatch samples 1 to 5
 
 Not started.
 
-frame_slow at ss_cold
----------------------
+frame_slow at ss_cold, integration method gear
+----------------------------------------------
 
 Not started.
 
-frame_slow at ff_hot
---------------------
+frame_slow at ff_hot, integration method gear
+---------------------------------------------
 
 Not started.
 

@@ -18,9 +18,9 @@ FRAME stays high from the release until the first clock edge after EN (frame_fas
 with gear, make long at commit 35b4f68, where no code found a second FRAME edge). The benches
 now count FRAME rising edges from 3.5 us, after the release and before EN, and where FRAME is
 already high at 3.5 us they take its first edge there (the decks' measures and
-frames.WATCH_FROM). The frames that follow are the same in both cases, because the first
-clock after EN brings the count to zero either way.
+frames.WATCH_FROM). Whole frames follow in both cases; at ss_cold they start one slot
+earlier.
 
-The pulse itself stays open: a code register that samples
-FRAME would see it, so it is listed in signoff/pending until the register is built and the
-pulse is removed or shown harmless to it.
+The pulse and the lost reset state stay open: a code register that samples FRAME would see
+them, so they are listed in signoff/pending until the register is built and the divider's
+reset release is mended or shown harmless to it.

@@ -130,6 +130,8 @@ extracted, as in CI.
 | frame_fast | ff_hot | ec065cd, trap | every code stopped within 41 us; stopped by hand during the retries | 850 s |
 | frame_fast | tt sample 1 | 71dd74d, trap | failed: code 254 stopped twice. The other five codes: 0 stray pulses, codes 1, 127 and 128 within 0.02 LSB of the line through 0 and 255 | 10447 s |
 | frame_fast | tt sample 2 | 71dd74d, trap | err_lsb 0.147 (at most 0.75), step_err_lsb 0.004, gain +0.88 %; one isolated pulse of code 1 is 3.4 ns short, so stray_pulses is 1 | 9948 s |
+| frame_fast | ss_cold | 35b4f68 (extracted core), gear | failed: no code found a second FRAME edge, because the reset release left FRAME high at 3.5 us (doc/failures/frame_reset_pulse.rst); the benches handle it since 69419e3, and the run has not been repeated | 6435 s |
+| frame_fast | ff_hot | 35b4f68 (extracted core), gear | stopped by hand at its start, for CI | 0 s |
 
 The levels behind the derived figures are in doc/long_runs.rst; the LSB of a
 failed run is taken from its own codes 0 and 255. The mismatch samples are not
