@@ -4,7 +4,7 @@ Crossings
 The block benches that feed the model were run once outside CI at the crossings of the
 specification's supply, temperature and process ranges, with the drawn cells extracted and the
 others from their schematics (scripts/crossings.toml) and the sign-off options, by `make
-crossings` (scripts/crossings.py) at commit a3a1bd2, finished 2026-12-25 04:16 UTC.
+crossings` (scripts/crossings.py) at commit 4be8eec, finished 2026-12-25 04:41 UTC.
 This file is written by that script from the run's figures. An empty cell is a run that gave
 no value; its log is under build/crossings/spec/BENCH/CROSSING/.
 
@@ -72,11 +72,11 @@ no value; its log is under build/crossings/spec/BENCH/CROSSING/.
    * - ring_ratio
      - at least 3.6, at most 4.6
      - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 4.37592
+     - 4.34546
+     - 4.29694
+     - 4.35485
+     - 4.17142
    * - divider_count
      - at most 0
      - counts
@@ -111,11 +111,11 @@ Every figure that the benches printed, as signoff listed it:
    pulse_edge ff_lv_hot: iavg=9.9489e-08, q1=7.9577e-14, q2=1.5916e-13, s0=0.84215, smax=0.84393, smin=0.79186, hi=0.91596..1.2219, lo=-0.087663..0.17453, dt_isolated_ns=-0.14432, dt_merged_ns=-0.18289, i_load_na=99.489, s_step_mv=50.289, rail_excursion_mv=141.86
    pulse_edge ss_cold_bcs: iavg=9.9926e-08, q1=7.9909e-14, q2=1.5985e-13, s0=0.88293, smax=0.88465, smin=0.8431, hi=0.78733..1.269, lo=-0.2135..0.32704, dt_isolated_ns=-0.31161, dt_merged_ns=-0.34321, i_load_na=99.926, s_step_mv=39.829, rail_excursion_mv=213.5
    pulse_edge ff_hot_wcs: iavg=9.9515e-08, q1=7.9614e-14, q2=1.5922e-13, s0=1.0667, smax=1.0684, smin=1.0057, hi=1.1312..1.4689, lo=-0.084562..0.20388, dt_isolated_ns=0.014631, dt_merged_ns=-0.034648, i_load_na=99.515, s_step_mv=60.991, rail_excursion_mv=148.87
-   ring ss_hv_cold: f_fast_mhz=0.97097, f_slow_mhz=0.22182, ratio=4.3773, duty_pct=50.753, duty_slow_pct=50.917, t_rise_ns=1.3, t_fall_ns=1.66, i_fast_na=160.3, i_slow_na=46.766, v_iref=0.77939, mirror_err_pct=-0.13207, t_start_fast_us=19.007, t_start_slow_us=45.322
-   ring ss_lv_cold: f_fast_mhz=1.298, f_slow_mhz=0.29825, ratio=4.3521, duty_pct=50.67, duty_slow_pct=51.106, t_rise_ns=1.31, t_fall_ns=1.6, i_fast_na=135.93, i_slow_na=35.893, v_iref=0.53946, mirror_err_pct=-0.13517, t_start_fast_us=18.844, t_start_slow_us=45.324
-   ring ff_lv_hot: ngspice: exit code 1; see build/crossings/spec/ring/ff_lv_hot/run.log
-   ring ss_cold_bcs: f_fast_mhz=2.0417, f_slow_mhz=0.46729, ratio=4.3692, duty_pct=50.721, duty_slow_pct=51.055, t_rise_ns=1.08, t_fall_ns=1.22, i_fast_na=188.62, i_slow_na=49.33, v_iref=0.53946, mirror_err_pct=-0.13541, t_start_fast_us=14.179, t_start_slow_us=32.475
-   ring ff_hot_wcs: f_fast_mhz=1.1398, f_slow_mhz=0.27258, ratio=4.1814, duty_pct=49.657, duty_slow_pct=48.002, t_rise_ns=1.4, t_fall_ns=3.51, i_fast_na=362.28, i_slow_na=188.76, v_iref=0.90601, mirror_err_pct=-0.59797, t_start_fast_us=17.869, t_start_slow_us=36.357
+   ring ss_hv_cold: f_fast_mhz=0.97067, f_slow_mhz=0.22182, ratio=4.3759, duty_pct=50.804, duty_slow_pct=50.917, t_rise_ns=1.3, t_fall_ns=1.65, i_fast_na=160.21, i_slow_na=46.705, v_iref=0.77939, mirror_err_pct=-0.13391, t_start_fast_us=19.007, t_start_slow_us=45.322
+   ring ss_lv_cold: f_fast_mhz=1.296, f_slow_mhz=0.29825, ratio=4.3455, duty_pct=50.818, duty_slow_pct=51.106, t_rise_ns=1.33, t_fall_ns=1.61, i_fast_na=135.74, i_slow_na=35.904, v_iref=0.53946, mirror_err_pct=-0.13413, t_start_fast_us=18.844, t_start_slow_us=45.323
+   ring ff_lv_hot: f_fast_mhz=2.327, f_slow_mhz=0.54155, ratio=4.2969, duty_pct=48.712, duty_slow_pct=48.131, t_rise_ns=1, t_fall_ns=1.72, i_fast_na=417.55, i_slow_na=141.17, v_iref=0.66614, mirror_err_pct=-0.59879, t_start_fast_us=13.752, t_start_slow_us=25.934
+   ring ss_cold_bcs: f_fast_mhz=2.035, f_slow_mhz=0.46729, ratio=4.3548, duty_pct=50.956, duty_slow_pct=51.052, t_rise_ns=1.07, t_fall_ns=1.22, i_fast_na=188.02, i_slow_na=49.336, v_iref=0.53946, mirror_err_pct=-0.13559, t_start_fast_us=14.661, t_start_slow_us=32.471
+   ring ff_hot_wcs: f_fast_mhz=1.1371, f_slow_mhz=0.27259, ratio=4.1714, duty_pct=50.501, duty_slow_pct=47.991, t_rise_ns=1.44, t_fall_ns=2.98, i_fast_na=359.62, i_slow_na=188.51, v_iref=0.90601, mirror_err_pct=-0.59791, t_start_fast_us=18.729, t_start_slow_us=36.357
    divider ss_hv_cold: count_errors=0, t_q7_ns=32.13, t_ripple_ns=253.64, i_divider_na=56.273
    divider ss_lv_cold: count_errors=0, t_q7_ns=26.99, t_ripple_ns=243.21, i_divider_na=41.676
    divider ff_lv_hot: count_errors=0, t_q7_ns=27.87, t_ripple_ns=204.92, i_divider_na=88.632

@@ -143,9 +143,10 @@ ring's period moves most, by up to 24 %.
 
 The block benches pass every row at the five crossings of the specification's
 ranges (ss at 1.32 and 1.08 V and 0 C with wcs passives, ff at 1.08 V and 70 C
-with bcs passives, and passives against transistors both ways). The fast ring
-spans 0.84 to 2.08 MHz over them, against 1.12 to 1.62 MHz at the three
-sign-off corners (crossings on the schematic before the layout). With reltol
+with bcs passives, and passives against transistors both ways; `make
+crossings` at 4be8eec on the extracted core). The fast ring spans 0.97 to 2.33
+MHz over them, against 1.30 to 1.80 MHz at the three sign-off corners (ring
+bench in the CI run of 4be8eec). With reltol
 and chgtol four times tighter, the block figures and startup on the extracted
 core move by at most 0.003 ns (pulse dt), 0.0002 slot (decode), 0.0002 (ring
 ratio) and 3e-6 frames (startup) (`make convergence` at 04eb59a); the
