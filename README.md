@@ -227,29 +227,34 @@ devices with the same points. Solver options cannot close the gap, because the
 kit's gate-current model stops the looser ones. The best figure, 2.81 s a slot,
 stands.
 
-Each bench's CPU in the CI run of commit eedec12 (command logs of that run,
-schematic, all eight cores busy):
+Each bench's CPU in the CI run of commit 4be8eec (command logs of that run,
+extracted core, all eight cores busy at first):
 
 | bench | runs | CPU |
 |---|---|---|
-| frame_fast, tt | six codes side by side, about 525 slots each | 1714 to 1865 s a code (29 to 31 min) |
-| ripple, tt / ss_cold / ff_hot | one run of one frame, then one of two frames | 2731 s / 2524 s / 2671 s after a stop at 6.8 us (37 s) |
-| power, tt | fast and slow side by side | fast 1862 s; slow stopped once at 631 us (792 s), retry 2221 s |
-| startup, tt / ss_cold / ff_hot | fast and slow side by side | 333 and 323 s / 270 and 315 s / 272 and 308 s after stops at 19.5 and 10.9 us |
-| divider, decode_timing, ring, pulse_edge | one run a corner | under about 70 s each (block runs of 2026-12-24, not timed in CI) |
+| frame_fast, tt | six codes side by side, about 520 slots each | 1787 to 1937 s a code (30 to 32 min) |
+| ripple, tt / ss_cold | one run of one frame, then one of two frames | 2781 s / 2634 s |
+| ripple, ff_hot | the same, stopped at 5.2 us, retried with gear | the gear retry had run 77 minutes of wall time, 38 of them for its first run, when this was written |
+| power, tt | fast and slow side by side | fast 1911 s; slow stopped at 36.5 us (98 s), gear retry 2582 s |
+| startup, tt / ss_cold / ff_hot | fast and slow side by side | 390 and 108 + 40 + 347 s (two stops) / 332 and 317 s / 24 + 447 and 298 s (one stop) |
+| divider, decode_timing, ring, pulse_edge | one run a corner | under about 2 min each (block runs of 2026-12-25, not timed in CI) |
 
-The whole CI run (tests and `signoff run`) took 75 minutes of wall time on
-this 8-core machine, within CI's 100. Its critical path is the power bench's
-slow run and its retry.
+That run held ripple at all three corners and took past 100 minutes, because
+the gear retry of ripple at ff_hot alone outlasted the rest of the run. Ripple
+at ss_cold and ff_hot has therefore left CI and runs with `make long`, and the
+ripple row is on the pending list with the figures of that run. Without them
+the critical path is the power bench's slow run and its retry, about 45
+minutes; the CI run of the commit after 4be8eec has not been made here.
 
-A frame_fast run at a corner is therefore six transients of about 28 CPU
-minutes, a frame_slow run six of about 33, and a ripple run 42 CPU minutes.
-A sweep of the three corners and five mismatch samples of both speeds is
-about 100 transients, some 50 hours of CPU. CI runs frame_fast, power and the
-typical rows at tt, and ripple and startup at every corner. Adding frame_fast
-at ss_cold and ff_hot would add 336 CPU minutes, about 42 minutes of wall time
-on eight cores, and take CI past its 100 minutes. Those runs, frame_slow and
-the mismatch samples refuse with their arithmetic and run with `make long`.
+A frame_fast run at a corner is six transients of about 28 CPU minutes, a
+frame_slow run six of about 33, and a ripple run 42 CPU minutes. A sweep of
+the three corners and five mismatch samples of both speeds is about 100
+transients, some 50 hours of CPU, and a solver stop adds up to a whole run
+more. CI runs frame_fast, ripple, power and the typical rows at tt, and startup
+at every corner. frame_fast at ss_cold and ff_hot would add 336 CPU minutes,
+about 42 minutes of wall time on eight cores, and take CI past its 100 minutes.
+Those runs, ripple at the corners, frame_slow and the mismatch samples refuse
+with their arithmetic and run with `make long`.
 
 ## Use
 
