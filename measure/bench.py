@@ -30,8 +30,8 @@ FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.*
 # of one and two frames, and the runs that CI holds
 CPU_MINUTES = {"frame_fast": 28, "frame_slow": 33, "ripple": 21, "power": 30}
 TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 2, "power": 2}
-# ripple left CI at ss_cold and ff_hot when the CI run of 4be8eec took past 100 minutes: its
-# ff_hot run stopped at 5.2 us and its gear retry ran for over 75 minutes
+# ripple left CI at ss_cold and ff_hot after the CI run of 4be8eec took 92 of its 100 minutes:
+# ripple at ff_hot stops at 5.2 us in every run, and its gear retry was the critical path
 IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("power", "tt")}
 
 
