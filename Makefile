@@ -39,7 +39,7 @@ pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
 typical: venv extracted
-	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt
+	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt --samples 0
 
 cpu: venv extracted
 	python3 scripts/cpu.py --extracted

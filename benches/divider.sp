@@ -9,24 +9,21 @@ divider: count, first-stage delay, ripple and current from a supply ramp under r
 .csparam tslot={slot}
 .csparam nper={periods}
 
-* bias on a supply of its own, settled by the operating point
-* the mirror's reference branch sets the IREF net, as in jt_dac
-vbias vddb 0 {vdd}
-xmir vbp vcasc sm vddb 0 jt_mirror
+* bias and divider on one supply that ramps up under reset, as in jt_dac; vdiv measures
+* the divider's share; reset is released 2 us after the ramp and the clock starts at
+* 40 us, so the first sample checks the state that the release left
+vsup vsup 0 pwl(0 0 1u {vdd})
+vdiv vdd vsup 0
+xmir vbp vcasc sm vsup 0 jt_mirror
 vsm sm 0 0.4
-iref vbp 0 100n
+iref vbp 0 pwl(0 0 1u 100n)
 rref vbp 0 10g
 rslow slow 0 10k
-xbias vbp vrp vrn vlp vln slow vddb 0 jt_bias
-
-* divider supply ramps up under reset
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrst rst_s 0 pwl(0 0 39u 0 39.01u {vdd})
+xbias vbp vrp vrn vlp vln slow vsup 0 jt_bias
+vrst rst_s 0 pwl(0 0 3u 0 3.01u {vdd})
 rrst rst_s rst_n 10k
 
-* ring clock, first rising edge at 40 us
-* the bias sits on its own settled supply; the divider supply ramp kicks VLP up through
-* the headers' gate capacitance, and the line takes tens of microseconds to recover
+* ring clock, held low until its first rising edge at 40 us
 vclk clk_s 0 pulse(0 {vdd} 40u 2n 2n {slot/2 - 2n} {slot})
 rclk clk_s clk 1k
 
@@ -50,7 +47,7 @@ cqb2 qb2 0 2.2f
 cqb1 qb1 0 2.2f
 cqb0 qb0 0 2.2f
 
-.save v(vdd) v(clk) i(vdd) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.save v(vdd) v(clk) i(vdiv) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 .save v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 
 .control
@@ -147,10 +144,44 @@ while n <= nper
   let n = n + 1
 end
 
+* lowest level of the high one of q7 and qb7 between a falling clock edge and the next rise;
+* the slave's write node, discharged by the previous write, shares its charge with that node
+* when the master turns the other write device on
+let vdd_end = v(vdd)[length(v(vdd)) - 1]
+let high_min = vdd_end
+let n = 1
+while n <= nper
+  let tf = t0 + (n - 0.5)*tslot
+  let tb = tf - 20n
+  let tn = t0 + n*tslot - 20n
+  let before = -1
+  let low = -1
+  meas tran before find v(q7) at=$&tb > /dev/null
+  if before > vh
+    meas tran low min v(q7) from=$&tb to=$&tn > /dev/null
+  else
+    meas tran low min v(qb7) from=$&tb to=$&tn > /dev/null
+  end
+  if low < 0
+    let missed = missed + 1
+  else
+    let high_min = min(high_min, low)
+  end
+  let n = n + 1
+end
+let fall_dip_frac = high_min/vdd_end
+
+* state left by the release of reset, before the first clock edge
+let q7_release = -1
+let qb7_release = -1
+meas tran q7_release max v(q7) from=3u to=39.9u > /dev/null
+meas tran qb7_release min v(qb7) from=3u to=39.9u > /dev/null
+echo "# after the release: highest q7 $&q7_release V, lowest qb7 $&qb7_release V"
+
 * supply current over whole clock periods after reset
 let tend = t0 + nper*tslot
 let qdd = 1
-meas tran qdd integ i(vdd) from=$&t0 to=$&tend > /dev/null
+meas tran qdd integ i(vdiv) from=$&t0 to=$&tend > /dev/null
 let i_divider_na = -1e9*qdd/(tend - t0)
 
 let t_q7_ns = 1e9*t_q7
@@ -164,6 +195,7 @@ if missed = 0
     echo "t_q7_ns = $&t_q7_ns"
     echo "t_ripple_ns = $&t_ripple_ns"
     echo "i_divider_na = $&i_divider_na"
+    echo "fall_dip_frac = $&fall_dip_frac"
   end
 end
 .endc

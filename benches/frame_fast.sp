@@ -15,45 +15,53 @@ frame_fast: jt_dac frame average in fast mode at one code
 set wr_singlescale
 set wr_vecnames
 
-* the run is counted in this corner's own frames: after reset, before EN, pause at the first FRAME
-* edge after enable and at the second, then run one frame and twelve slots more;
-* the first frame is the shortest, because the bias lines settle from above;
-* the pauses trigger well above the half-supply level that the measures use
-save v(vdd) v(frame) v(xdut.clk) v(rf) i(vfix) @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
-stop when time > 3.5u
-tran 10n 1 0 10n
-delete all
-stop when v(frame) > 0.9
-resume
-delete all
-stop when v(frame) < 0.2
-resume
-delete all
-stop when v(frame) > 0.9
-resume
-delete all
+* slot of this corner from a short first run
+save v(vdd) v(xdut.clk)
+tran 10n 30u 0 10n
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 set vh = "$&vh"
-let tframe2 = -1
-* where the reset release left the divider at all ones, FRAME is already high at 3.5 us
-* and its first edge is taken there (doc/failures/frame_reset_pulse.rst)
-meas tran fwatch find v(frame) at=3.5u
-if fwatch > $vh
-  let tframe1 = 3.5e-6
-  meas tran tframe2 when v(frame)=$vh rise=1 from=3.5u
-else
-  meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
-  meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
-end
-if tframe2 < 0
-  echo "Error: no second FRAME edge"
+let points = length(v(xdut.clk))
+let high = v(xdut.clk) gt $vh
+let rises = ((high[1,points-1] - high[0,points-2]) gt 0.5)*(time[1,points-1] gt 20e-6)
+let count = mean(rises)*(points - 1) - 1
+if count < 6
+  echo "Error: $&count rising CLK edges from 20 us to 30 us, the ring is not running"
   quit 3
 end
-let tstop = tframe2 + (tframe2 - tframe1)*(1 + 12/256)
+meas tran tfirst when v(xdut.clk)=$vh rise=1 td=20u
+meas tran tlast when v(xdut.clk)=$vh rise=$&count td=20u
+let slot = (tlast - tfirst)/(count - 1)
+
+* one run through the second whole frame and a tail, timed in that slot; later slots are
+* longer than the early one, because the bias lines settle from above
+let tstop = 4e-6 + slot*(2*256 + 14)*1.06
 set tstop = "$&tstop"
-echo "# frame $&tframe1 s to $&tframe2 s, run to $tstop s"
-stop when time > $tstop
-resume
+echo "# slot $&slot s from the first run, run to $tstop s"
+destroy all
+reset
+save v(frame) v(xdut.clk) v(rf) i(vfix) @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
+tran 10n $tstop 0 10n
+
+* FRAME rising edges after reset is released
+meas tran fwatch find v(frame) at=3.5u
+if fwatch > $vh
+  echo "Error: FRAME is high at 3.5 us, before enable"
+  quit 3
+end
+let tframe3 = -1
+meas tran tframe1 when v(frame)=$vh rise=1 td=3.5u
+meas tran tframe2 when v(frame)=$vh rise=2 td=3.5u
+meas tran tframe3 when v(frame)=$vh rise=3 td=3.5u
+if tframe3 < 0
+  echo "Error: no third FRAME edge by $tstop s"
+  quit 3
+end
+let tail = ($tstop - tframe3)/((tframe3 - tframe2)/256)
+echo "# FRAME edges $&tframe1 $&tframe2 $&tframe3 s, $&tail slots after the third"
+if tail < 4
+  echo "Error: $&tail slots after the third FRAME edge, 4 needed"
+  quit 3
+end
 let iload = @n.xdut.xsw.xmcl.nsg13_lv_pmos[ids]
 let rl = v(rf)/(-i(vfix))
 wrdata frame.dat v(frame) v(xdut.clk) iload rl

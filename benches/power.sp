@@ -9,51 +9,52 @@ power: jt_dac supply power over the second whole frame at code 128, one speed a 
 .param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
+* the first run lasts long enough in either speed for the ring to settle
+.csparam tprobe={30u + 120u*slow}
+.csparam tcount={20u + 80u*slow}
+
 .include benches/jt_dac_stimulus.inc
 
 .control
-* the run is counted in this corner's own frames: after reset, before EN, pause at the first FRAME
-* edge after enable and at the second, then run one frame and twelve slots more;
-* the pauses trigger well above the half-supply level that the measures use
-save v(vdd) v(frame) i(vdd)
-stop when time > 3.5u
-tran 10n 1 0 10n
-delete all
-stop when v(frame) > 0.9
-resume
-delete all
-stop when v(frame) < 0.2
-resume
-delete all
-stop when v(frame) > 0.9
-resume
-delete all
+* slot of this corner from a short first run
+save v(vdd) v(xdut.clk)
+tran 10n $&tprobe 0 10n
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 set vh = "$&vh"
-let tframe2 = -1
-* where the reset release left the divider at all ones, FRAME is already high at 3.5 us
-* and its first edge is taken there (doc/failures/frame_reset_pulse.rst)
-meas tran fwatch find v(frame) at=3.5u
-if fwatch > $vh
-  let tframe1 = 3.5e-6
-  meas tran tframe2 when v(frame)=$vh rise=1 from=3.5u
-else
-  meas tran tframe1 when v(frame)=$vh rise=1 from=3.5u
-  meas tran tframe2 when v(frame)=$vh rise=2 from=3.5u
-end
-if tframe2 < 0
-  echo "Error: no second FRAME edge"
+let points = length(v(xdut.clk))
+let high = v(xdut.clk) gt $vh
+let rises = ((high[1,points-1] - high[0,points-2]) gt 0.5)*(time[1,points-1] gt $&tcount)
+let count = mean(rises)*(points - 1) - 1
+if count < 6
+  echo "Error: $&count rising CLK edges in the last third of the first run, the ring is not running"
   quit 3
 end
-let tstop = tframe2 + (tframe2 - tframe1)*(1 + 12/256)
+meas tran tfirst when v(xdut.clk)=$vh rise=1 td=$&tcount
+meas tran tlast when v(xdut.clk)=$vh rise=$&count td=$&tcount
+let slot = (tlast - tfirst)/(count - 1)
+
+* one run through the second whole frame, timed in that slot; later slots are longer
+* than the early one, because the bias lines settle from above
+let tstop = 4e-6 + slot*(2*256 + 6)*1.06
 set tstop = "$&tstop"
-echo "# frame $&tframe1 s to $&tframe2 s, run to $tstop s"
-stop when time > $tstop
-resume
+echo "# slot $&slot s from the first run, run to $tstop s"
+destroy all
+reset
+save v(vdd) v(frame) i(vdd)
+tran 10n $tstop 0 10n
+
+* FRAME rising edges after reset is released
+meas tran fwatch find v(frame) at=3.5u
 if fwatch > $vh
-  meas tran tframe3 when v(frame)=$vh rise=2 from=3.5u
-else
-  meas tran tframe3 when v(frame)=$vh rise=3 from=3.5u
+  echo "Error: FRAME is high at 3.5 us, before enable"
+  quit 3
+end
+let tframe3 = -1
+meas tran tframe2 when v(frame)=$vh rise=2 td=3.5u
+meas tran tframe3 when v(frame)=$vh rise=3 td=3.5u
+if tframe3 < 0
+  echo "Error: no third FRAME edge by $tstop s"
+  quit 3
 end
 meas tran isupply avg i(vdd) from=tframe2 to=tframe3
 let uw = -isupply*v(vdd)[length(v(vdd)) - 1]*1e6

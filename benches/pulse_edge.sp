@@ -53,6 +53,15 @@ let dt1 = (q1/iavg - 0.8u)*1e9
 let dt2 = (q2/iavg - 1.6u)*1e9
 let ina = abs(iavg)*1e9
 
+* isolated pulse timed at half its current, as the frame benches' pulse audit times it
+* the current takes about 2.5 ns to reach half while the switch charges the cascode's
+* source, and that charge comes back as a tail after the switch opens, so this figure
+* reads about 2.5 ns below dt_isolated_ns; the charge figures above are the budgeted ones
+let inorm = il/iavg
+meas tran thalf1 when inorm=0.5 rise=1 td=5.1u
+meas tran thalf2 when inorm=0.5 fall=1 td=5.9u
+let dthalf = (thalf2 - thalf1 - 0.8u)*1e9
+
 * excursion of S against its value before the isolated pulse
 meas tran s0 find v(s) at=5.0u
 meas tran smax max v(s) from=5.0u to=12.405u
@@ -71,6 +80,7 @@ let beyond_mv = beyond*1000
 
 echo "dt_isolated_ns = $&dt1"
 echo "dt_merged_ns = $&dt2"
+echo "dt_half_current_ns = $&dthalf"
 echo "i_load_na = $&ina"
 echo "s_step_mv = $&sstep"
 echo "rail_excursion_mv = $&beyond_mv"

@@ -224,3 +224,43 @@ Found while drawing
      - The benches simulate the extraction with parallel fingers merged into one device named as in the
        schematic (scripts/merge_fingers.py); make cpu on it gives the schematic's points a slot.
      - make cpu; tests/test_merge_fingers.py
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed after it landed. The findings S1 to S6 are answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - S1
+     - In reset the ring holds CLK low, so stage 7's master is writing while xr7 holds m7 low. Both
+       master nodes sat low, the slave's write node floated near 0 V, and the release shared its charge
+       into QB7: FRAME and LOAD pulsed to 1.20 and 1.17 V at tt, and at ss_cold the divider left reset
+       at all ones (doc/failures/frame_reset_pulse.rst).
+     - serious
+     - xr7 is in series with a device gated by CLK, so the master is reset only while it is opaque.
+       The same charge sharing at every running CLK fall is measured and held by a row.
+     - startup rows startup_reset_state and startup_release_peak at every corner; fault
+       divider_reset_fight; divider rows divider_count and divider_fall_dip
+   * - S2
+     - The benches took a FRAME already high at 3.5 us as the first frame edge, and the divider bench
+       released reset on a bias settled on its own supply, so no row could fail on S1.
+     - serious
+     - WATCH_FROM's first edge and the decks' branches for it are gone, so a FRAME high at 3.5 us fails
+       the bench. The divider bench's bias shares the divider's supply ramp, and reset is released 2 us
+       after it.
+     - tests/test_frames.py; divider bench
+   * - S3
+     - The README, signoff/pending and doc/failures/ quoted figures that their records do not hold, and
+       ``make typical`` ended with an error after a working run because it also ran mismatch samples.
+     - moderate
+     - The documents were brought in line with their records. ``make typical`` runs without samples
+       and prints each code's progress every three minutes.
+     - README; doc/long_runs.rst; ``make typical``

@@ -29,14 +29,17 @@ xrs4 rs r3 VSS rhigh w=0.5u l=1400u
 * ring lines, about 31 nA a unit at tt in fast mode
 * diodes are stacks of the ring's own units, so the unit ratios hold at every corner
 * line capacitors go to the far rail: the lines start fully on at power-up and settle
-* from above in a few microseconds instead of charging from zero
+* from above instead of charging from zero
 xmrp1 VRP VRP rp VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrp2 rp VRP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcrp VRP VSS cap_cmim w=15u l=15u
 xmrc VRN VRP VDD VDD sg13_lv_pmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrn1 VRN VRN rn VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrn2 rn VRN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcrn VRN VDD cap_cmim w=15u l=15u
+* vrn settles with its line capacitance times n UT over 3.6 nA in slow mode, and the gates
+* on the line already hold about 0.4 pF; 15 um here gave 9.6 us a time constant and a
+* slow line still settling at the ring bench's slow window at fs, 1.08 V, 70 C
+xcrn VRN VDD cap_cmim w=8u l=8u
 
 * logic lines, about 40 nA a unit at tt in fast mode
 * VLP is fed from VRN rather than from VLN, whose diode leaves saturation at ff_hot

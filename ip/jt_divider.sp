@@ -10,9 +10,12 @@ xkn clkb CLK VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd
 xkp clkb CLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * first stage
-* the master is reset as well, because CLK may be high in reset and the slave then follows it
+* the master is reset only while CLK is high, when it is opaque and the slave follows it;
+* with CLK low the master writes m7 = QB7 = 1 itself, so its write node and the slave's
+* stay charged and the release shares no charge into QB7
 xs7 clkb CLK rst Q7 QB7 m7 VLP VLN VDD VSS jt_tff
-xr7 m7 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr7 m7 rst r7 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr7c r7 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ripple stages, each toggled when the stage before falls
 * outputs swapped so that each stage resets to Q = 1

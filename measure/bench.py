@@ -5,8 +5,10 @@ frame_slow or ripple) in place of a deck: sign-off sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR. The deck benches/BENCH.sp holds one code; it
 is copied once for each code of the linearity set with that code's value, and
 the copies run as separate single-threaded ngspice processes in folders of
-their own. The ripple bench runs its deck, which holds two dependent
-transients, as one process.
+their own. The ripple bench runs its deck, which holds three dependent
+transients, as one process. JT_CODES (commas between codes) runs a frame bench
+on fewer codes, and JT_STOPS=MICROSECONDS runs benches/stops.sp in place of any
+bench for doc/solver_stops.rst (scripts/stops.py).
 
 Runs that do not fit CI's time are refused with their arithmetic unless
 JT_LONG=1 is set (`make long`).
@@ -16,6 +18,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 from measure import frames, post
 from measure.records import RecordError
@@ -61,7 +64,7 @@ def start(work, deck):
 
 def finish(work, status, usage, label):
     """Failure reason of an ended run, or None; prints its CPU time."""
-    print(f"# {label}: {usage.ru_utime + usage.ru_stime:.0f} CPU s")
+    print(f"# {label}: {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
     with open(os.path.join(work, "run.log")) as handle:
         text = handle.read()
     stops = [line for line in text.splitlines() if STOP_REASON in line]
@@ -80,6 +83,7 @@ def run_codes(bench, codes, folder, root, header, netlist, jobs):
 
 
 STOP_REASON = "Timestep too small"
+STOP_CODES = (0, 127, 128, 255)
 METHOD = re.compile(r"\bmethod=(\w+)")
 
 
@@ -130,22 +134,26 @@ def name_of(work):
     return os.path.basename(os.path.normpath(work))
 
 
-def run_decks(bench, runs, folder, root, header, netlist, jobs):
+def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, template=None):
     """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
 
     A run that ngspice stops with "timestep too small" (doc/failures/solver_stops_corners.rst)
     is run again with the other integration method (trap and gear), and after a second stop
     with its own method and a smaller maximum step (retry_options); each stopped run's log
     is kept as stopped.log, stopped2.log, and each retry is printed. A third stop fails the
-    bench.
+    bench. With retry=False a run is not repeated and failures are returned, not raised.
+    Returns each run's failure reason (or None) and CPU seconds by folder name.
     """
-    with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
-        template = handle.read()
+    if template is None:
+        with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
+            template = handle.read()
 
-    retries = retry_options(header)
+    retries = retry_options(header) if retry else []
     pending = [(run, 0) for run in runs]
     running = {}
     failures = []
+    results = {}
+    reported = time.monotonic()
     while pending or running:
         while pending and len(running) < jobs:
             (name, label, code, slow), attempt = pending.pop(0)
@@ -155,24 +163,68 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs):
                 deck = with_retry_options(deck, retries[attempt - 1])
             process = start(work, deck)
             running[process.pid] = ((name, label, code, slow), attempt, work)
-        pid, status, usage = os.wait4(-1, 0)
+        pid, status, usage = os.wait4(-1, os.WNOHANG)
+        if not pid:
+            if time.monotonic() - reported >= PROGRESS_SECONDS:
+                report_progress(running)
+                reported = time.monotonic()
+            time.sleep(POLL_SECONDS)
+            continue
         if pid not in running:
             continue
         run, attempt, work = running.pop(pid)
-        label = run[1]
+        name, label = run[0], run[1]
         reason = finish(work, status, usage, label if not attempt else f"{label}, retry {attempt}")
+        cpu = usage.ru_utime + usage.ru_stime + results.get(name, (None, 0.0))[1]
+        results[name] = (reason, cpu)
         if reason and STOP_REASON in reason and attempt < len(retries):
             kept = "stopped.log" if not attempt else f"stopped{attempt + 1}.log"
             os.replace(os.path.join(work, "run.log"), os.path.join(work, kept))
             where = re.search(r"time = ([0-9.eE+-]+)", reason)
             at = f" at {float(where.group(1)) * 1e6:.3f} us" if where else ""
             print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), kept)}); "
-                  f"run again with {retries[attempt]}")
+                  f"run again with {retries[attempt]}", flush=True)
             pending.append((run, attempt + 1))
         elif reason:
             failures.append(f"{label}: {reason}")
-    if failures:
+    if failures and retry:
         raise BenchError("; ".join(failures))
+    return results
+
+
+POLL_SECONDS = 2
+PROGRESS_SECONDS = 180
+TARGET = re.compile(r"^# slot \S+ s from the first run, run to (\S+) s", re.MULTILINE)
+
+
+def cpu_seconds(stat):
+    """User and system CPU seconds from the text of /proc/PID/stat."""
+    fields = stat.rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def phase(text):
+    """The stop time of a run's main transient once its first run has set it."""
+    target = TARGET.search(text)
+    return f"main run to {float(target.group(1)) * 1e6:.1f} us" if target else "running"
+
+
+def report_progress(running):
+    """One line a running deck. signoff's .spiceinit sets norefvalue, and ngspice cannot
+    clear that flag from a deck, so a transient writes nothing while it runs; the line
+    gives the run's phase from its log and its CPU time so far."""
+    for pid, ((name, label, code, slow), attempt, work) in sorted(running.items(), key=lambda entry: entry[1][0][0]):
+        try:
+            with open(os.path.join(work, "run.log"), errors="replace") as handle:
+                where = phase(handle.read())
+        except OSError:
+            where = "starting"
+        try:
+            with open(f"/proc/{pid}/stat") as handle:
+                used = f", {cpu_seconds(handle.read()):.0f} CPU s so far"
+        except (OSError, IndexError, ValueError):
+            used = ""
+        print(f"# {label}{f', retry {attempt}' if attempt else ''}: {where}{used}", flush=True)
 
 
 def startup_bench(folder, root, header, netlist, vdd):
@@ -202,6 +254,45 @@ def power_bench(folder, root, header, netlist):
         print(f"{speed}_uw = {value:.5g}")
 
 
+STOP_TIME = re.compile(r"time = ([0-9.eE+-]+)")
+
+
+def stop_record(folder, root, header, netlist, until, slow, codes, jobs):
+    """Short runs of benches/stops.sp without retries, for doc/solver_stops.rst: each code
+    from the supply ramp to `until` seconds, in a folder of its own."""
+    with open(os.path.join(root, "benches", "stops.sp")) as handle:
+        template = handle.read()
+    step = "50n" if slow else "10n"
+    template = TRAN_LINE.sub(f"tran {step} {until:.6g} 0 {step}", template, count=1)
+    runs = [(f"c{code}", f"code {code}", code, slow) for code in codes]
+    results = run_decks("stops", runs, folder, root, header, netlist, jobs, retry=False, template=template)
+
+    for name, label, code, _ in runs:
+        reason, cpu = results[name]
+        if reason and STOP_REASON in reason:
+            where = STOP_TIME.search(reason)
+            if not where:
+                raise BenchError(f"{label}: no time in '{reason}'")
+            print(f"# {label}: stopped at {float(where.group(1)) * 1e6:.3f} us", flush=True)
+        elif reason:
+            raise BenchError(f"{label}: {reason}")
+        else:
+            print(f"# {label}: ran to {until * 1e6:.3f} us", flush=True)
+
+
+def chosen_codes(text, default):
+    """Codes of JT_CODES (commas between them), or default."""
+    if not text:
+        return tuple(default)
+    try:
+        codes = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise BenchError(f"JT_CODES '{text}' is not a list of codes") from None
+    if not codes or any(not 0 <= code <= 255 for code in codes):
+        raise BenchError(f"JT_CODES '{text}' holds a code outside 0 to 255")
+    return codes
+
+
 def refusal(bench, corner, seed):
     """None where a run fits CI's time, else one line with its arithmetic."""
     if os.environ.get("JT_SAMPLES_ONLY") == "1" and not seed:
@@ -225,6 +316,12 @@ def main(arguments):
         netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
+        if os.environ.get("JT_STOPS"):
+            until = float(os.environ["JT_STOPS"]) * 1e-6
+            slow = int(os.environ.get("JT_SLOW", "0"))
+            codes = chosen_codes(os.environ.get("JT_CODES"), STOP_CODES)
+            stop_record(folder, root, header, netlist, until, slow, codes, int(os.environ.get("JT_JOBS", "1")))
+            return 0
         refused = refusal(bench, corner, seed) if bench != "startup" else None
         if refused and (os.environ.get("JT_LONG") != "1" or refused.startswith("the nominal run is left out")):
             raise BenchError(refused)
@@ -239,11 +336,15 @@ def main(arguments):
             post.ripple_bench(os.path.join(folder, "run"), vdd)
             return 0
         jobs = int(os.environ.get("JT_JOBS", "6"))
-        run_codes(bench, frames.LINEARITY_CODES, folder, root, header, netlist, jobs)
-        paths = {code: os.path.join(folder, f"c{code}", "frame.dat") for code in frames.LINEARITY_CODES}
+        codes = chosen_codes(os.environ.get("JT_CODES"), frames.LINEARITY_CODES)
+        run_codes(bench, codes, folder, root, header, netlist, jobs)
+        paths = {code: os.path.join(folder, f"c{code}", "frame.dat") for code in codes}
         post.frame_figures(bench, paths, folder, vdd)
     except KeyError as error:
         print(f"bench failed: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
         return 1
     except (BenchError, RecordError, frames.MeasurementError) as error:
         print(f"bench failed: {error}", file=sys.stderr)

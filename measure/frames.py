@@ -56,18 +56,19 @@ def window_mean(time, signal, start, stop):
     return area / (stop - start)
 
 
-# FRAME is watched from the benches' first pause, after reset is released (3 us) and
-# before EN rises (4 us): the divider's reset release can pulse FRAME, or leave the
-# divider at all ones with FRAME high, which counts as an edge at WATCH_FROM
-# (doc/failures/frame_reset_pulse.rst)
+# FRAME is watched from 3.5 us, after reset is released (3 us) and before EN rises (4 us),
+# so that a pulse at the release is not taken for a frame edge (doc/failures/frame_reset_pulse.rst)
 WATCH_FROM = 3.5e-6
 
 
 def frame_window(time, frame, vdd, which=2):
-    """Start and end of whole frame number `which`, between FRAME rising edges after WATCH_FROM."""
-    edges = [edge for edge in rising_edges(time, frame, 0.3 * vdd, 0.7 * vdd) if edge >= WATCH_FROM]
+    """Start and end of whole frame number `which`, between FRAME rising edges after WATCH_FROM.
+
+    FRAME must be low at WATCH_FROM: a divider that left reset at all ones fails here.
+    """
     if np.interp(WATCH_FROM, time, frame) > 0.5 * vdd:
-        edges.insert(0, WATCH_FROM)
+        raise MeasurementError(f"FRAME is high at {WATCH_FROM * 1e6:g} us, before enable")
+    edges = [edge for edge in rising_edges(time, frame, 0.3 * vdd, 0.7 * vdd) if edge >= WATCH_FROM]
     if len(edges) < which + 1:
         raise MeasurementError(
             f"{len(edges)} FRAME rising edges; frame {which} needs {which + 1}"

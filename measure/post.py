@@ -11,12 +11,12 @@ import sys
 
 import numpy as np
 
-from measure import frames
+from measure import frames, reset
 from measure.records import RecordError, read_wrdata
 
 FRAME_COLUMNS = ["v(frame)", "v(xdut.clk)", "iload", "rl"]
 RIPPLE_COLUMNS = ["v(frame)", "v(vout)", "iload", "rl"]
-STARTUP_COLUMNS = ["clk", "v(en)"]
+STARTUP_COLUMNS = ["clk", "v(en)", "v(rst_n)", "v(frame)", "v(load)", *reset.RESET_LEVELS]
 
 
 def environment():
@@ -43,7 +43,7 @@ def frame_figures(bench, paths, folder, vdd):
     rows = []
     stray = 0
     slot_errors = 0
-    for code in frames.LINEARITY_CODES:
+    for code in sorted(paths):
         record = read_wrdata(paths[code], FRAME_COLUMNS)
         level, current, resistance, length = frame_level(record, vdd)
         start, stop = frames.frame_window(record["time"], record["v(frame)"], vdd)
@@ -59,7 +59,6 @@ def frame_figures(bench, paths, folder, vdd):
         rows.append([code, level * 1e3, current * 1e9, on_current * 1e9, resistance / 1e6, length * 1e6, on_slots, wrong,
                      worst * 1e9, mean * 1e9])
 
-    figures = frames.linearity(levels)
     with open(os.path.join(folder, f"{bench}_levels.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "level_mv", "current_na", "on_current_na", "rl_mohm", "frame_us", "on_slots",
@@ -71,9 +70,13 @@ def frame_figures(bench, paths, folder, vdd):
             f"R_L {rl_mohm:.4f} MOhm, frame {frame_us:.2f} us, {on_slots} on-slots, {wrong} stray pulses, "
             f"worst dt {worst_ns:.3f} ns, mean dt {mean_ns:.3f} ns"
         )
-    print(f"# lsb {figures['lsb_mv']:.5f} mV")
-    for name in ("err_lsb", "step_err_lsb", "gain_err_pct"):
-        print(f"{name} = {figures[name]:.5g}")
+    if set(levels) >= set(frames.LINEARITY_CODES):
+        figures = frames.linearity(levels)
+        print(f"# lsb {figures['lsb_mv']:.5f} mV")
+        for name in ("err_lsb", "step_err_lsb", "gain_err_pct"):
+            print(f"{name} = {figures[name]:.5g}")
+    else:
+        print("# no linearity figures: they need codes " + ", ".join(map(str, frames.LINEARITY_CODES)))
     print(f"stray_pulses = {stray}")
     print(f"slot_count_errors = {slot_errors}")
 
@@ -99,8 +102,19 @@ TYPICAL_SLOT = {"fast": 0.80e-6, "slow": 3.54e-6}
 
 def startup_bench(folder, vdd):
     worst = 0.0
+    state_errors = 0
+    release_peak = 0.0
     for speed in ("fast", "slow"):
         record = read_wrdata(os.path.join(folder, speed, "startup.dat"), STARTUP_COLUMNS)
+        start, stop = reset.release_window(record["time"], record["v(rst_n)"], record["v(en)"], record["clk"], vdd)
+        wrong = reset.state_errors(record["time"], record, start, stop, vdd)
+        frame_peak = reset.peak(record["time"], record["v(frame)"], start, stop)
+        load_peak = reset.peak(record["time"], record["v(load)"], start, stop)
+        print(f"# {speed}: from the release at {start * 1e6:.3f} us to the first clock edge at {stop * 1e6:.3f} us, "
+              f"divider outputs off their reset level: {', '.join(wrong) or 'none'}; "
+              f"highest FRAME {frame_peak * 1e3:.3f} mV, LOAD {load_peak * 1e3:.3f} mV")
+        state_errors += len(wrong)
+        release_peak = max(release_peak, frame_peak / vdd, load_peak / vdd)
         enables = frames.rising_edges(record["time"], record["v(en)"], 0.3 * vdd, 0.7 * vdd)
         if len(enables) != 1:
             raise frames.MeasurementError(f"{speed}: {len(enables)} EN rising edges, 1 expected")
@@ -117,6 +131,8 @@ def startup_bench(folder, vdd):
             print(f"# {speed}: settled {delay * 1e6:.3f} us after EN, slot {period * 1e6:.4f} us, {share:.5f} frames")
         worst = max(worst, share)
     print(f"frames = {worst:.5g}")
+    print(f"reset_state_errors = {state_errors}")
+    print(f"release_peak_vdd = {release_peak:.5g}")
 
 
 def main(arguments):

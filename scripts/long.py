@@ -33,22 +33,16 @@ FOLDER = "build/long"
 RECORD = "doc/long_runs.rst"
 CORES = 6
 
-# bench, corner, mismatch samples, integration method; the order is the order of value.
-# The gear runs start with the other method of doc/failures/solver_stops_corners.rst: the
-# sign-off options use trap, and a stopped run is run again with the other method.
+# bench, corner, mismatch samples, integration method; the order is the order of value
 RUNS = [
-    ("ripple", "ss_cold", 0, "trap"),
-    ("ripple", "ff_hot", 0, "trap"),
-    ("ripple", "ff_hot", 0, "gear"),
     ("frame_fast", "ss_cold", 0, "trap"),
     ("frame_fast", "ff_hot", 0, "trap"),
-    ("frame_fast", "tt", 2, "trap"),
-    ("frame_fast", "ss_cold", 0, "gear"),
-    ("frame_fast", "ff_hot", 0, "gear"),
-    ("frame_slow", "tt", 0, "trap"),
+    ("ripple", "ss_cold", 0, "trap"),
+    ("ripple", "ff_hot", 0, "trap"),
     ("frame_fast", "tt", 5, "trap"),
-    ("frame_slow", "ss_cold", 0, "gear"),
-    ("frame_slow", "ff_hot", 0, "gear"),
+    ("frame_slow", "tt", 0, "trap"),
+    ("frame_slow", "ss_cold", 0, "trap"),
+    ("frame_slow", "ff_hot", 0, "trap"),
     ("frame_slow", "tt", 5, "trap"),
 ]
 PROCESSES = {"ripple": 1, "frame_fast": 6, "frame_slow": 6}
@@ -149,11 +143,15 @@ def record():
         "=========",
         "",
         "The whole-circuit runs that CI refuses for lack of time, run outside CI by `make long`",
-        "(scripts/long.py), on the schematic with the sign-off options, except that a run whose title",
-        "names another integration method uses it in place of trap. Each run is one `signoff sim` of",
-        "one bench at one corner, or of the typical corner with its mismatch samples, with JT_LONG=1.",
-        "This file is written by scripts/long.py from the runs' logs after every run, and is not",
-        "edited by hand. CPU is the sum of the ngspice processes of the run, retries included.",
+        "(scripts/long.py) with the sign-off options, except that a run whose title names another",
+        "integration method uses it in place of trap. The drawn cells are simulated from their",
+        "extraction (make extracted) and the other cells from their schematics, as in CI. Each run is",
+        "one `signoff sim` of one bench at one corner, or of the typical corner with its mismatch",
+        "samples, with JT_LONG=1. This file is written by scripts/long.py from the runs' logs after",
+        "every run, and is not edited by hand. CPU is the sum of the ngspice processes of the run,",
+        "retries included. The record of the runs up to commit 4be8eec, on the circuit before the",
+        "divider's reset was mended and with the benches that paused on FRAME edges, is",
+        "doc/long_runs_earlier.rst, as this script wrote it then.",
         "",
     ]
     for run in RUNS:

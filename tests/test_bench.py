@@ -216,3 +216,67 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1)
     assert len(started) == 1
+
+
+def test_cpu_seconds_from_proc_stat():
+    ticks = bench.os.sysconf("SC_CLK_TCK")
+    stat = f"4242 (ngspice -b) R 1 2 3 4 5 6 7 8 9 10 {30 * ticks} {2 * ticks} 0 0 20 0 1 0"
+    assert bench.cpu_seconds(stat) == pytest.approx(32.0)
+
+
+def test_phase_of_a_log():
+    assert bench.phase("Circuit: frame_fast\nInitial Transient Solution\n") == "running"
+    log = "Circuit: frame_fast\n# slot 8.0e-07 s from the first run, run to 4.4536e-04 s\n"
+    assert bench.phase(log) == "main run to 445.4 us"
+
+
+@pytest.mark.parametrize("text, codes", [("", (0, 1)), ("127", (127,)), ("0,255", (0, 255))])
+def test_chosen_codes(text, codes):
+    assert bench.chosen_codes(text, (0, 1)) == codes
+
+
+@pytest.mark.parametrize("text", ["1,x", "256", "-1"])
+def test_chosen_codes_out_of_range_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.chosen_codes(text, (0,))
+
+
+def test_running_decks_are_polled_and_reported(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, ["# slot 8e-07 s from the first run, run to 4.4e-04 s\n"])
+    waits = iter([(0, 0, None), (0, 0, None)])
+    popped = bench.os.wait4
+    monkeypatch.setattr(bench.os, "wait4", lambda pid, options: next(waits, None) or popped(pid, options))
+    monkeypatch.setattr(bench, "PROGRESS_SECONDS", 0)
+    monkeypatch.setattr(bench, "POLL_SECONDS", 0)
+    results = bench.run_decks("power", [("fast", "fast mode", 128, 0)], str(tmp_path / "out"), str(tmp_path),
+                              str(tmp_path / HEADER), "/n", 1)
+    assert results == {"fast": (None, 1.0)}
+    assert "# fast mode: main run to 440.0 us" in capsys.readouterr().out
+
+
+def test_stop_record_counts_stops_without_retry(monkeypatch, tmp_path, capsys):
+    started = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1.25e-05\n",
+                                                   "# slot 7.5e-07 s at the end\n"])
+    (tmp_path / "benches" / "stops.sp").write_text("stops: test\n.param slow=0 code=128\ntran 10n 44u 0 10n\n.end\n")
+    bench.stop_record(str(tmp_path), str(tmp_path), str(tmp_path / HEADER), "/n", 40e-6, 1, (0, 255), 1)
+    assert len(started) == 2 and "tran 50n 4e-05 0 50n" in started[0]
+    out = capsys.readouterr().out
+    assert "# code 0: stopped at 12.500 us" in out and "# code 255: ran to 40.000 us" in out
+
+
+def test_stop_record_fails_on_other_errors(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, ["Error: no such vector\n"])
+    (tmp_path / "benches" / "stops.sp").write_text("stops: test\n.param slow=0 code=128\ntran 10n 44u 0 10n\n.end\n")
+    with pytest.raises(bench.BenchError, match="code 0: Error"):
+        bench.stop_record(str(tmp_path), str(tmp_path), str(tmp_path / HEADER), "/n", 40e-6, 0, (0,), 1)
+
+
+@pytest.mark.parametrize("deck", ["frame_fast", "frame_slow", "ripple", "power", "stops"])
+def test_whole_circuit_decks_never_pause(deck):
+    import os
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", f"{deck}.sp")) as handle:
+        text = handle.read()
+    assert "stop when" not in text and "resume" not in text
+    assert "fwatch" not in text or "Error: FRAME is high" in text
+    trans = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert trans and all(bench.TRAN_LINE.match(line) for line in trans)

@@ -244,13 +244,12 @@ def test_frame_pulse_at_reset_release_is_not_a_frame_edge():
     assert stop - start == pytest.approx(256 * SLOT, abs=0.02 * SLOT)
 
 
-def test_frame_high_at_the_watch_start_counts_as_an_edge():
+def test_frame_high_at_the_watch_start_fails():
     # the reset release left the divider at all ones: FRAME is high from 3 us until the first clock
     plain_time, plain_frame, _ = pulse_train([0, 0, 0])
     time = np.sort(np.concatenate([plain_time, [3.0e-6, 3.001e-6]]))
     frame = np.interp(time, plain_time, plain_frame)
     frame[(time >= 3.001e-6) & (time <= 6 * SLOT)] = VDD
-    start, stop = frames.frame_window(time, frame, VDD, which=1)
-    assert start == frames.WATCH_FROM
-    assert stop == pytest.approx((6 + 256) * SLOT, abs=0.02 * SLOT)
-    assert frames.frame_window(time, frame, VDD, which=2)[0] == pytest.approx(stop)
+    for which in (1, 2):
+        with pytest.raises(frames.MeasurementError, match="FRAME is high"):
+            frames.frame_window(time, frame, VDD, which)

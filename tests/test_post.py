@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import frames, post
+from measure import frames, post, reset
+from measure.records import read_wrdata
 from synthetic import CURRENT, SLOT, VDD, pulse_train, with_clock, write_record
 
 RL = 4.0e6
@@ -118,6 +119,17 @@ def test_ripple_with_a_constant_load_current_fails(signoff_env, capsys):
     assert "never switches" in capsys.readouterr().err
 
 
+def held_in_reset(time, release, frame_peak=0.0):
+    """RST_N released at release, FRAME and LOAD low but for a pulse of frame_peak just after
+    it, and the divider at its reset levels."""
+    columns = {"v(rst_n)": np.where(time > release, VDD, 0.0),
+               "v(frame)": np.where((time > release) & (time < release + 0.1e-6), frame_peak, 0.0)}
+    columns["v(load)"] = columns["v(frame)"] * 0.5
+    for name, level in reset.RESET_LEVELS.items():
+        columns[name] = np.full_like(time, VDD * level)
+    return columns
+
+
 def startup_record(folder, speed, slot, slow_periods):
     periods = [3 * slot] * slow_periods + [slot] * 40
     start = 2e-6
@@ -127,7 +139,8 @@ def startup_record(folder, speed, slot, slow_periods):
     clk = np.where((phase >= 0) & (phase % 1 < 0.5), VDD, 0.0)
     enable = np.where(time > 1e-6, VDD, 0.0)
     (folder / speed).mkdir(exist_ok=True)
-    write_record(folder / speed / "startup.dat", {"time": time, "clk": clk, "v(en)": enable})
+    write_record(folder / speed / "startup.dat", {"time": time, "clk": clk, "v(en)": enable,
+                                                  **held_in_reset(time, 0.5e-6)})
     return (start + 3 * slot * slow_periods - 1e-6) / (256 * slot)
 
 
@@ -152,7 +165,8 @@ def stuck_record(folder, speed, length):
     time = np.linspace(0, length, 4000)
     enable = np.where(time > 4e-6, VDD, 0.0)
     (folder / speed).mkdir(exist_ok=True)
-    write_record(folder / speed / "startup.dat", {"time": time, "clk": np.zeros_like(time), "v(en)": enable})
+    write_record(folder / speed / "startup.dat", {"time": time, "clk": np.zeros_like(time), "v(en)": enable,
+                                                  **held_in_reset(time, 3e-6)})
 
 
 def test_a_ring_that_never_starts_fails_the_row_with_a_figure(signoff_env, capsys):
@@ -167,3 +181,18 @@ def test_a_stuck_clock_in_a_short_record_fails(signoff_env, capsys):
     startup_record(signoff_env, "fast", 0.8e-6, 2)
     stuck_record(signoff_env, "slow", 260e-6)
     assert post.main(["startup"]) == 1
+
+
+def test_startup_reports_the_release_peak_and_flipped_outputs(signoff_env, capsys):
+    startup_record(signoff_env, "fast", 0.8e-6, 2)
+    startup_record(signoff_env, "slow", 3.2e-6, 2)
+    path = signoff_env / "slow" / "startup.dat"
+    record = read_wrdata(path, post.STARTUP_COLUMNS)
+    record["v(frame)"] = np.where((record["time"] > 0.6e-6) & (record["time"] < 0.7e-6), 0.6, 0.0)
+    record["v(xdut.q7)"] = np.where(record["time"] > 0.8e-6, VDD, 0.0)
+    record["v(xdut.q0)"] = np.where(record["time"] > 0.9e-6, 0.0, VDD)
+    write_record(path, record)
+    assert post.main(["startup"]) == 0
+    values = figures_of(capsys.readouterr().out)
+    assert values["release_peak_vdd"] == pytest.approx(0.5)
+    assert values["reset_state_errors"] == 2

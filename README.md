@@ -184,6 +184,31 @@ method stays trapezoidal, which costs 35 % less CPU than gear; a stopped run is
 run again with the other method, then with its own method and 0.7 times the
 maximum step, and only a third stop fails a bench.
 
+The whole-circuit decks (frame_fast, frame_slow, ripple, power) are never paused
+inside a transient, because pauses at FRAME's edges fell inside full-strength
+edges, and most stopped runs stopped close to one. Each deck runs 30 us first
+(150 us in slow mode) and takes the corner's slot from the CLK periods of its
+last third. It then resets the circuit and runs once from the supply ramp to 4
+us plus 1.06 times that slot for each slot through the second whole frame and
+its tail (526 slots, and 270 for the ripple bench's first run). The FRAME edges
+are found in the record afterwards. A missing edge, a tail of fewer than 4
+slots, or FRAME high at 3.5 us (before EN) fails the bench. The margin covers
+the slot's drift as the bias lines settle from above. On the bias, mirror and
+ring alone (extracted ring), the mean slot of the second frame was 0.22 %
+(ff_hot), 0.47 % (tt) and 0.95 % (ss_cold) longer than the slot of the first run
+in fast mode, and 0.04 % (tt) and 0.01 % (ss_cold) in slow mode, so the margin
+is six times the worst drift. The same cells gave the whole circuit's slot at 31
+to 44 us to 0.02 % (uncommitted tree at 2026-12-25 09:26 UTC on top of d4c0c0a,
+with jt_bias's VRN capacitor still 15 by 15 um). In short unpaused runs of the
+whole circuit at the three corners, only ff_hot code 0 stopped, at 4.495 us,
+just after EN, so the retries stay (Solver stops of the whole circuit).
+
+While a frame bench runs, it prints one line for each code every 3 minutes.
+signoff's ngspice start-up file sets norefvalue, which a deck cannot clear, so
+ngspice writes nothing during a transient, and the line gives the run's phase
+(its main run's stop time once the first run has set it) and its CPU time so
+far.
+
 ## CPU time
 
 The benches run ngspice on one thread with the KLU solver, the trapezoidal
@@ -286,7 +311,7 @@ From the project's root on a fresh machine:
 | `make rules` | the latch-up tie and wide-line spacing script on every drawn cell |
 | `make extracted` | extracts the drawn cells and merges their fingers for the benches |
 | `make pictures` | the pictures in `doc/layout/` |
-| `make typical` | runs the whole transistor circuit at the typical corner (bench frame_fast) and prints its figures |
+| `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast), with a progress line every 3 minutes, and prints its figures |
 | `make cpu` | the CPU benchmark above |
 | `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
 | `make crossings` | runs the block benches at the specification's crossings (`scripts/crossings.toml`) and writes doc/crossings.rst |
@@ -312,7 +337,7 @@ scipy, pytest, matplotlib and klayout (installed into `build/venv` by `make`).
 | `layout/` | the drawn cells, one klayout.db module a cell, and the drawing and picture scripts |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration |
 | `measure/` | the whole-circuit command benches, and frame averages, pulse audit, linearity, ripple and start-up from their records |
-| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the layout rule script, the finger merge of the extraction and the README's results table |
+| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the record of solver stops (`stops.py`), the layout rule script, the finger merge of the extraction and the README's results table |
 | `signoff/` | the sign-off configuration of the whole IP, one for each drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures, the long-run, crossing and convergence records, pictures of the drawn cells |
