@@ -38,8 +38,9 @@ extracted: venv layout
 pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
+# the six codes side by side, about 95 CPU minutes each on this machine; CI refuses them
 typical: venv extracted
-	signoff sim signoff/jolt_trickle.toml frame_fast --corner tt --samples 0
+	JT_LONG=1 signoff sim signoff/jolt_trickle.toml frame_fast --corner tt --samples 0
 
 cpu: venv extracted
 	python3 scripts/cpu.py --extracted

@@ -18,14 +18,27 @@ xsw sc 0 s vddm sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.9
 xcas pl vcasc sc vddm sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vpl pl 0 0.4
 
-* enable through 10k with a few ns of edge, low during the ramp
-* voff takes the fast copy's enable down again once its window is complete
+* enable through 10k with a few ns of edge, low during the ramp, taken down again for
+* each copy by its own edge count
 ven en_s 0 pwl(0 0 2u 0 2.01u {vdd})
-voff enf_s en_s 0
+benf enf_s 0 v = v(en_s)*(v(countf) < 83.5)
 renf enf_s enf 10k
 cenf enf 0 100f
-rens en_s ens 10k
+bens ens_s 0 v = v(en_s)*(v(counts) < 43.5)
+rens ens_s ens 10k
 cens ens 0 100f
+
+* clock period counters, one volt a period from enable: the count follows the hold
+* plus one while the clock is high, and the hold follows the count while it is low
+* each follows in 10 ns, so a count settles to a whole number long before the next edge
+bcntf 0 countf i = (time > 2.005e-6)*(v(clkf) > v(vddf)/2)*1e-7*(v(holdf) + 1 - v(countf))
+bhldf 0 holdf i = (time > 2.005e-6)*(v(clkf) < v(vddf)/2)*1e-7*(v(countf) - v(holdf))
+ccntf countf 0 1f
+chldf holdf 0 1f
+bcnts 0 counts i = (time > 2.005e-6)*(v(clks) > v(vdds)/2)*1e-7*(v(holds) + 1 - v(counts))
+bhlds 0 holds i = (time > 2.005e-6)*(v(clks) < v(vdds)/2)*1e-7*(v(counts) - v(holds))
+ccnts counts 0 1f
+chlds holds 0 1f
 
 * speed through 10k
 rslf slowf 0 10k
@@ -49,56 +62,28 @@ cws clks 0 4f
 .save v(vddf) v(clkf) v(clks) v(iref) i(vf) i(vs) i(vpl)
 
 .control
-* windows in rising clock edges after enable: fast 61 to 81, slow 31 to 41; the fast copy
-* starts late enough that the faster drawn ring has settled at ff_lv_hot (12 us, 3.5 MHz)
-* the run goes on in steps until the slow window is complete, so it fits every corner
-stop when time=12u
-tran 20n 5m uic
+* windows in rising clock edges after enable: fast 61 to 81, slow 31 to 41
+* the fast window begins late enough that the faster drawn ring has settled at ff_lv_hot
+* one run covers the slowest crossing (slow edge 41 near 190 us at ss_hv_cold), and each
+* copy stops a few edges after its window, which leaves a quiet tail at the fast corners
+tran 20n 300u uic
 let vdd0 = v(vddf)[length(v(vddf))-1]
 let vh = vdd0/2
 let vlo = 0.1*vdd0
 let vhi = 0.9*vdd0
-let vstop = -vdd0
 let kf0 = 61
 let kf1 = 81
 let ks0 = 31
 let ks1 = 41
 let ten = 2.005e-6
-let tnow = 12u
-let fastdone = 0
-while tnow < 4.9m
-  let late = time gt ten
-  let up = (v(clkf) gt vh)*late
-  let nup = length(up)
-  let nf = mean((up[1,nup-1] - up[0,nup-2]) gt 0.5)*(nup - 1)
-  let up = (v(clks) gt vh)*late
-  let ns = mean((up[1,nup-1] - up[0,nup-2]) gt 0.5)*(nup - 1)
-  if fastdone = 0
-    if nf > kf1
-      alter voff dc=$&vstop
-      let fastdone = 1
-    end
-  end
-  if ns > ks1
-    break
-  end
 
-  * next step from the edge rate so far, at least 2 us
-  let dts = 0.8*(ks1 + 1 - ns)*(tnow - ten)/(ns + 1)
-  if fastdone = 0
-    let dtf = 0.8*(kf1 + 1 - nf)*(tnow - ten)/(nf + 1)
-    if dtf < dts
-      let dts = dtf
-    end
-  end
-  if dts < 2u
-    let dts = 2u
-  end
-  let tnow = tnow + dts
-  delete all
-  stop when time=$&tnow
-  resume
-end
+* every window complete
+let late = time gt ten
+let up = (v(clkf) gt vh)*late
+let nup = length(up)
+let nf = mean((up[1,nup-1] - up[0,nup-2]) gt 0.5)*(nup - 1)
+let up = (v(clks) gt vh)*late
+let ns = mean((up[1,nup-1] - up[0,nup-2]) gt 0.5)*(nup - 1)
 if ns < ks1
   echo "ring_failed = 1"
   quit 1
@@ -131,6 +116,7 @@ let ta = tfr[kf0-1]
 let tb = tfr[kf1-1]
 let tsa = tsr[ks0-1]
 let tsb = tsr[ks1-1]
+echo "# windows end at $&tb s (fast) and $&tsb s (slow) of a 300 us run"
 meas tran tfa when v(clkf)=vh fall=1 td=$&ta > /dev/null
 meas tran tsfa when v(clks)=vh fall=1 td=$&tsa > /dev/null
 meas tran qf integ i(vf) from=$&ta to=$&tb > /dev/null

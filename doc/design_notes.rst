@@ -41,7 +41,7 @@ Blocks
      - A ratioed master-slave cell of 21 devices: cross-coupled latches whose two PMOS pull-ups
        each have a starving header on VLP, written through a data NMOS, a 16-unit starving footer
        on VLN and a clock NMOS. Reset pulls Q low; the divider resets the masters of stages 7
-       and 6 through port M.
+       and 6 through port M, stage 7's only while CLK is high (doc/failures/frame_reset_pulse.rst).
      - Fewer devices than the first cut's 28 (the divider holds half of the circuit), and no rail
        shared between gates (L2). The failures met on the way are in doc/failures/tff_ratioed_latch.rst.
    * - jt_bias
@@ -69,10 +69,11 @@ Every whole-circuit transient starts from a supply ramp under reset
 (benches/jt_dac_stimulus.inc): VDD, IREF and the inputs ramp in 1 us, RST_N
 rises at 3 us and EN at 4 us, each through 10 kOhm. The filter's nodes start
 from an .ic at the code's nominal level. The runs are timed in their own
-frames: each pauses at the first FRAME edge after enable and at the second,
-and runs one frame and twelve slots past the second, which leaves the third
-FRAME edge inside the record; the first frame is the shortest, because the
-bias lines settle from above. A run without a second FRAME edge quits with an
+slots and never paused: a short first run gives the slot, and one run from the
+supply ramp goes 6 % past the third FRAME edge that this slot predicts, since
+the first frame is the shortest while the bias lines settle from above. The
+FRAME edges are found in the record afterwards, and a run whose FRAME is high
+at 3.5 us, or that lacks the third edge or four slots after it, quits with an
 error.
 
 frame_fast, frame_slow, ripple, power and startup are command benches
@@ -82,9 +83,9 @@ each; power and startup run their two speeds side by side. A run that ngspice
 stops with "timestep too small" (doc/failures/solver_stops_corners.rst) is run
 again with the other integration method (gear after trap, trap after gear),
 and after a second stop with its own method and 0.7 times the maximum step,
-and the bench's log says so; a third stop fails the bench. Because of their CPU time, frame_fast, ripple and
-power run in CI at the typical corner only; the other corners, the mismatch
-samples and frame_slow refuse with their arithmetic and run with `make long`.
+and the bench's log says so; a third stop fails the bench. Because of their CPU time, frame_fast, frame_slow,
+ripple and power refuse in CI with their arithmetic at every corner and run
+with `make long`; startup runs in CI at every corner.
 
 The ripple bench finds its starting level from a first run of one whole frame,
 not two, because the frame average of the switched current does not depend on

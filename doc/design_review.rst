@@ -171,19 +171,19 @@ column names.
    * - L5
      - CI never reached the corners.
      - serious
-     - CI runs startup and ripple at all three corners. frame_fast at ss_cold and ff_hot (336 CPU
-       minutes), frame_slow and the mismatch samples do not fit beside them and refuse with their
-       arithmetic. ``make long`` runs them outside CI and keeps doc/long_runs.rst, failures included.
-       At ss_cold and ff_hot the solver stops end most frame_fast runs with the trapezoidal method;
-       the gear method ran the tested cases through at 35 % more CPU
-       (doc/failures/solver_stops_corners.rst).
+     - CI runs startup and the block benches at all three corners. On the machine of the present
+       sessions a frame_fast process is about 95 CPU minutes (9.4 CPU s a slot), so no whole-frame
+       bench fits in CI's 100 minutes, at tt either, and each refuses with its arithmetic.
+       ``make long`` runs them outside CI and keeps doc/long_runs.rst, failures included. A run that
+       ngspice stops is run again with the other integration method.
      - CI's log; doc/long_runs.rst
    * - L6
      - Bench windows fixed in time broke where the ring is slow.
      - moderate
-     - The ring bench counts its windows in its own periods. The whole-circuit benches time the slot
-       from CLK edges or from whole frames, and run to the third FRAME edge. startup runs until 64
-       rising clock edges have followed enable, in 20 us steps.
+     - The ring bench counts its windows in its own periods. The whole-circuit benches take the slot
+       from the CLK edges of a first short run and run once past the third FRAME edge (S4). startup
+       runs once to 64 clock periods of the slowest sign-off corner with 15 % to spare, and again to
+       2.1 typical frames where the ring has not given 64 rising edges by then.
      - ring, frame_fast, frame_slow, ripple, power and startup benches; doc/crossings.rst
    * - L7
      - decode_timing cost ten CPU minutes at tt and stopped at ss_cold.
@@ -264,3 +264,34 @@ The drawn core was reviewed after it landed. The findings S1 to S6 are answered 
      - The documents were brought in line with their records. ``make typical`` runs without samples
        and prints each code's progress every three minutes.
      - README; doc/long_runs.rst; ``make typical``
+   * - S4
+     - Every frame, ripple and power deck paused ngspice on FRAME's edges and resumed, and at ff_hot
+       the ripple deck stopped with "timestep too small" within 0.9 us of the pause on FRAME's fall in
+       14 of 16 variants, while one unpaused run of the same circuit ran 710 us at ff_hot.
+     - serious
+     - The whole-circuit decks never pause. A 30 us first run (150 us in slow mode) gives the slot,
+       and one run from the supply ramp goes to a stop time set from it with 6 % to spare; the frames
+       are found afterwards, and a missing edge fails the bench. startup runs once to 64 clock periods
+       of the slowest sign-off corner. Stops still come in unpaused runs (ff_hot fast at 4.5 us, startup in
+       slow mode at ss_cold and ff_hot), so the retries stay.
+     - doc/solver_stops.rst; frame_fast at ss_cold in doc/long_runs.rst
+   * - S5
+     - frame_fast at tt, mismatch sample 2, timed its pulses 1.66 to 1.74 ns short on average against
+       the 1.5 ns per-pulse budget of DR2, and no row judged the pulse edge under mismatch.
+     - minor
+     - None needed in the circuit. The budget bounds the charge error, and the audit times the current
+       at half its level, which it reaches about 2.5 ns after the switch closes while the switch
+       charges its cascode's source; that charge returns as a tail after the switch opens. Over five
+       fixed-seed samples at tt the charge error stays within -0.17 to +0.27 ns, while the
+       half-current width moves from -3.1 to +0.5 ns with the cascode's threshold.
+     - rows pulse_dt_isolated_mismatch and pulse_dt_merged_mismatch (pulse_edge, five samples at tt)
+   * - S6
+     - At fs, 1.08 V, 70 C with wcs passives the slow ring started near 18 times its final frequency
+       and still lengthened its period by 0.1 % a period at its 40th, so the ring bench's slow window
+       was void.
+     - moderate
+     - VRN starts at VDD and settles with its line capacitance (about 0.8 pF with the gates on it)
+       times n UT over the 3.6 nA of slow mode, a time constant of 9.6 us there. Its capacitor is now
+       8 um square in place of 15 um, and the slow ring settles 21 to 34 us after enable at the three
+       corners and every crossing, with unchanged final periods.
+     - ring bench at the three corners; the crossing fs_lv_hot_wcs in ``make crossings``

@@ -28,14 +28,15 @@ INCLUDE_LINE = re.compile(r"^\.include ((?:ip|benches)/\S+)$", re.MULTILINE)
 FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.* failed!)", re.MULTILINE)
 
 
-# CPU minutes of one transient at tt on this 8-core machine, fully loaded: frame_fast and
-# power measured (27 to 28 min fast, 33 min slow), ripple the mean of its two runs
-# of one and two frames, and the runs that CI holds
-CPU_MINUTES = {"frame_fast": 28, "frame_slow": 33, "ripple": 21, "power": 30}
-TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 2, "power": 2}
-# ripple left CI at ss_cold and ff_hot after the CI run of 4be8eec took 92 of its 100 minutes:
-# ripple at ff_hot stops at 5.2 us in every run, and its gear retry was the critical path
-IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("power", "tt")}
+# CPU minutes of one process at tt on this 8-core machine, from make cpu at commit 2823035
+# (9.4 CPU s a slot, 2.81 s on the machine of the earlier runs) times the slots that each
+# process simulates: frame_fast about 606 (a 30 us first run, then two frames and 14 slots
+# with 6 % to spare), frame_slow the same slow slots at the earlier ratio of 33 to 28, ripple
+# 42 + 292 + 560 slots in one process, power one fast and one slow run
+CPU_MINUTES = {"frame_fast": 95, "frame_slow": 111, "ripple": 140, "power": 111}
+TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 1, "power": 2}
+# not one of them fits CI's 100 minutes at that speed, so none runs in CI
+IN_CI = set()
 
 
 class BenchError(Exception):
@@ -301,8 +302,8 @@ def refusal(bench, corner, seed):
         return None
     where = f"mismatch sample {seed}" if seed else f"corner {corner}"
     runs, minutes = TRANSIENTS[bench], CPU_MINUTES[bench]
-    return (f"not run in CI at {where}: {runs} transients x {minutes} CPU min = {runs * minutes} CPU min "
-            f"beside the rest of CI's runs; run with JT_LONG=1 (make long)")
+    return (f"not run in CI at {where}: {runs} x {minutes} CPU min = {runs * minutes} CPU min, and its longest "
+            f"process alone takes {minutes} min of CI's 100; run with JT_LONG=1 (make long)")
 
 
 def main(arguments):

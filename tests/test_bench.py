@@ -49,7 +49,7 @@ def test_clean_log_passes():
     assert not bench.FAILURE.search("Circuit: run\nNo. of Data Rows : 9145\nTotal analysis time = 71.7\n")
 
 
-@pytest.mark.parametrize("corner,seed", [("ss_cold", ""), ("ff_hot", ""), ("tt", "3")])
+@pytest.mark.parametrize("corner,seed", [("ss_cold", ""), ("ff_hot", ""), ("tt", "3"), ("tt", "")])
 def test_long_runs_fail_in_ci_with_their_reason(corner, seed, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -61,10 +61,11 @@ def test_long_runs_fail_in_ci_with_their_reason(corner, seed, monkeypatch, tmp_p
     assert bench.main(["frame_fast"]) == 1
     error = capsys.readouterr().err
     assert "not run in CI" in error
-    assert "transients x" in error and "CPU min" in error
+    assert "6 x 95 CPU min = 570 CPU min" in error
 
 
-def test_slow_frames_fail_in_ci_at_typical_too(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("name", ["frame_slow", "ripple", "power"])
+def test_other_whole_circuit_benches_fail_in_ci_at_typical_too(name, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -72,7 +73,7 @@ def test_slow_frames_fail_in_ci_at_typical_too(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_SEED", "")
     monkeypatch.delenv("JT_LONG", raising=False)
-    assert bench.main(["frame_slow"]) == 1
+    assert bench.main([name]) == 1
     assert "not run in CI" in capsys.readouterr().err
 
 

@@ -82,14 +82,28 @@ Drawn cells, each from its own configuration in the same run (signoff/jt_*.toml;
 | jt_switch | PASS | pass | pass | 58 um2 | 8.1 fF | switch_dt | -0.1707 ns | at least -1, at most 1 | tt (layout) |
 <!-- end of results table -->
 
-The table is signoff's own. startup, ripple and the block benches run at all
-three corners in CI. frame_fast runs at tt only: at ss_cold and ff_hot, and for
-the mismatch samples and slow mode, the frame benches refuse with their CPU
-arithmetic, and those rows are in `signoff/pending` with that reason. The power
-rows measure jt_dac alone, because the code register is not built yet. Each
-pulse of frame_fast's second frame is audited against the falling CLK edges:
-the rows stray_pulses_fast and on_slots_fast count pulses off by more than 3 ns
-from a whole number of slots, and on-slots that differ from the code.
+The table is signoff's own. CI runs the block benches, startup and the drawn
+cells at all three corners, and the two pulse-edge rows over five mismatch
+samples at tt. It runs no whole frame. On this machine a slot of jt_dac costs
+9.4 CPU s (`make cpu` at 2823035, against 2.81 s on the machine of the earlier
+runs, with the same Newton iterations), so a frame_fast process is about 95 CPU
+minutes and one of them alone would take 95 of CI's 100 minutes. frame_fast,
+frame_slow, ripple and power therefore refuse in CI at every corner with that
+arithmetic, and their rows, function_tt and linearity_tt_extracted among them,
+are in `signoff/pending` with the last run that met them (the CI run of 4be8eec,
+92 minutes on the earlier machine). `make typical` runs frame_fast at tt outside
+CI. The power rows measure jt_dac alone, because the code register is not built
+yet. Each pulse of frame_fast's second frame is audited against the falling CLK
+edges: the rows stray_pulses_fast and on_slots_fast count pulses off by more
+than 3 ns from a whole number of slots, and on-slots that differ from the code.
+
+The startup bench also follows the divider's outputs, FRAME and LOAD from the
+release of reset to the first clock edge after enable. Before stage 7's master
+reset was gated by CLK, the release shared charge into QB7 and pulsed FRAME and
+LOAD to the supply, and at ss_cold the divider left reset at all ones
+(doc/failures/frame_reset_pulse.rst). The rows startup_reset_state and
+startup_release_peak hold that window, and the planted fault
+`tests/faults/divider_reset_fight.patch` restores the old reset.
 
 ## Layout
 
@@ -130,43 +144,45 @@ signoff) and the rule script report LU.b.
 
 ## Runs outside CI
 
-These figures do not come from CI. They are runs of `make long`
-(doc/long_runs.rst, written by scripts/long.py from the runs' logs), `make
-crossings` (doc/crossings.rst) and `make convergence` (doc/convergence.rst), at
-the commits that those files name. Runs at commits before e78743a simulate the
-schematic of the circuit before the layout, whose ring stages had one starving
-unit each and ran at 1.25 MHz at tt; from e78743a on, the drawn cells are
-extracted, as in CI.
+These figures do not come from CI. They are runs of `make long`, `make
+crossings` and `make convergence`, at the commits that their records name.
+doc/long_runs.rst is written by scripts/long.py from the logs of the runs of
+this circuit. doc/long_runs_earlier.rst is the same script's record of the runs
+up to commit 4be8eec, made with the benches that paused on FRAME edges and,
+before e78743a, on the schematic of the circuit before the layout (ring stages
+with one starving unit, 1.25 MHz at tt).
 
 | bench | corner or sample | commit, method | result | CPU |
 |---|---|---|---|---|
+<!-- long runs of this circuit -->
 | ripple | ss_cold | ec065cd, trap | pp 0.108 LSB (at most 0.5) | 2394 s |
 | ripple | ff_hot | ec065cd, trap | pp 0.311 LSB, after one stop at 6.8 us and its retry | 2552 s |
 | ripple | ff_hot | 1a32b52, gear | pp 0.311 LSB, no stop | 3471 s |
-| frame_fast | ss_cold | ec065cd, trap | failed: five codes stopped once, code 1 twice. The other five codes: 0 stray pulses, on-slots equal to the code, step 127 to 128 1.006 LSB, 254 to 255 1.000 LSB, codes 127 and 128 within 0.03 LSB of the line through 0 and 255 (1 LSB 2.085 mV) | 12194 s |
+| frame_fast | ss_cold | ec065cd, trap | failed: five codes stopped once and code 1 twice. The five codes that finished give no figures: each record holds 2 FRAME rising edges after 3.5 us where 3 are needed | 12194 s |
 | frame_fast | ff_hot | ec065cd, trap | every code stopped within 41 us; stopped by hand during the retries | 850 s |
-| frame_fast | tt sample 1 | 71dd74d, trap | failed: code 254 stopped twice. The other five codes: 0 stray pulses, codes 1, 127 and 128 within 0.02 LSB of the line through 0 and 255 | 10447 s |
+| frame_fast | tt sample 1 | 71dd74d, trap | failed: code 254 stopped twice. The other five codes: 0 stray pulses, on-slots equal to the code, frame 155.8 us | 10447 s |
 | frame_fast | tt sample 2 | 71dd74d, trap | err_lsb 0.147 (at most 0.75), step_err_lsb 0.004, gain +0.88 %; one isolated pulse of code 1 is 3.4 ns short, so stray_pulses is 1 | 9948 s |
-| frame_fast | ss_cold | 35b4f68 (extracted core), gear | failed: no code found a second FRAME edge, because the reset release left FRAME high at 3.5 us (doc/failures/frame_reset_pulse.rst); the benches handle it since 69419e3, and the run has not been repeated | 6435 s |
-| frame_fast | ff_hot | 35b4f68 (extracted core), gear | stopped by hand at its start, for CI | 0 s |
+| frame_fast | ss_cold | 35b4f68 (extracted core), gear | failed: code 0 stopped at 3.0 us, and no code found a second FRAME edge, because the reset release left FRAME high | 6435 s |
 
-The levels behind the derived figures are in doc/long_runs.rst; the LSB of a
-failed run is taken from its own codes 0 and 255. The mismatch samples are not
-the nominal circuit: against the nominal run at tt (CI run of 7a1358f, the same
-circuit, on-current 100.42 nA and mean pulse dt -0.77 ns at code 255, frame
-205.2 us, R_L 3.999 MOhm), sample 1 gives 100.81 nA, +1.02 ns, 155.8 us and
-4.008 MOhm, and sample 2 gives 100.51 nA, -1.74 ns, 187.2 us and 4.015 MOhm. The
-ring's period moves most, by up to 24 %.
+The rows up to 35b4f68 are doc/long_runs_earlier.rst. The CPU of those runs was
+measured on the earlier machine, about 3.3 times faster than this one. The
+mismatch samples are not the nominal circuit: against the nominal run at tt (CI
+run of 7a1358f, the same circuit, on-current 100.42 nA and mean pulse dt -0.77
+ns at code 255, frame 205.2 us), sample 1 gives 100.81 nA, +1.02 ns and 155.8
+us, and sample 2 gives 100.51 nA, -1.74 ns and 187.2 us. The ring's period
+moves most, by up to 24 %. The -1.7 ns of sample 2 is the pulse width timed at
+half the load current, which the pulse audit uses; the per-pulse charge error
+that the budget of DR2 bounds stays within -0.17 to +0.27 ns over five samples
+of the pulse_edge bench (rows pulse_dt_isolated_mismatch and
+pulse_dt_merged_mismatch). The current reaches half its level about 2.5 ns
+after the switch closes, while the switch charges its cascode's source, and
+that charge returns as a tail after it opens.
 
-The block benches pass every row at the five crossings of the specification's
-ranges (ss at 1.32 and 1.08 V and 0 C with wcs passives, ff at 1.08 V and 70 C
-with bcs passives, and passives against transistors both ways; `make
-crossings` at 4be8eec on the extracted core). The fast ring spans 0.97 to 2.33
-MHz over them, against 1.30 to 1.80 MHz at the three sign-off corners (ring
-bench in the CI run of 4be8eec). With reltol
-and chgtol four times tighter, the block figures and startup on the extracted
-core move by at most 0.003 ns (pulse dt), 0.0002 slot (decode), 0.0002 (ring
-ratio) and 3e-6 frames (startup) (`make convergence` at 04eb59a); the
+<!-- crossings and convergence -->
+With reltol and chgtol four times tighter, the block figures and startup on the
+extracted core moved by at most 0.003 ns (pulse dt), 0.0002 slot (decode),
+0.0002 (ring ratio) and 3e-6 frames (startup) (`make convergence` at 04eb59a,
+before stage 7's CLK-gated reset and the 8 um VRN capacitor); the
 whole-circuit frame, ripple and power figures have not been rerun that way.
 
 ### Solver stops
@@ -201,7 +217,11 @@ is six times the worst drift. The same cells gave the whole circuit's slot at 31
 to 44 us to 0.02 % (uncommitted tree at 2026-12-25 09:26 UTC on top of d4c0c0a,
 with jt_bias's VRN capacitor still 15 by 15 um). In short unpaused runs of the
 whole circuit at the three corners, only ff_hot code 0 stopped, at 4.495 us,
-just after EN, so the retries stay (Solver stops of the whole circuit).
+just after EN, so the retries stay (Solver stops of the whole circuit). The
+startup bench, which is also one unpaused run, stopped twice in slow mode in
+`signoff sim` runs of the tree of 2823035: at ss_cold at 198.5 us with an
+earlier form of its deck, and at ff_hot at 35.8 us, naming rst_n and iref. Both
+gear retries ran through, and the ff_hot run met every startup row.
 
 While a frame bench runs, it prints one line for each code every 3 minutes.
 signoff's ngspice start-up file sets norefvalue, which a deck cannot clear, so
@@ -225,7 +245,16 @@ and prints the figures of those 20 slots:
 | first circuit (review of the first landing) | 4.8 s | 430 / 210 | 3.7 | 444 |
 | this circuit, 10 ns maximum step (`make cpu` at commit 4ba652a, 2026-12-24) | 2.81 s | 466 / 231 | 3.65 | 336 |
 | drawn core, extracted, fingers merged (`make cpu` at commit e78743a, 2026-12-25, loaded) | 3.64 s loaded | 471 / 226 | 3.60 | 336 |
+| drawn core at commit 2823035, this machine, two other runs beside it | 9.36 s | 465 / 222 | 3.61 | 337 |
+| commit d4c0c0a on this machine at the same time | 9.42 s | 471 / 226 | 3.60 | 336 |
 | target of the corners work | 1.6 s | | | |
+
+The last two rows were run side by side on the machine of this project's
+present sessions, which runs ngspice about 3.3 times slower than the machine of
+the earlier rows. The Newton iterations a slot are the same (2,517 and 2,531),
+so stage 7's CLK-gated reset device and the smaller VRN capacitor add no cost;
+the machine sets the CPU a slot. At 9.4 s a slot no whole-frame bench fits in
+CI (Results).
 
 The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
 a slot did not fall. `make cpu` now runs the extracted core (`make extracted`)
@@ -311,7 +340,7 @@ From the project's root on a fresh machine:
 | `make rules` | the latch-up tie and wide-line spacing script on every drawn cell |
 | `make extracted` | extracts the drawn cells and merges their fingers for the benches |
 | `make pictures` | the pictures in `doc/layout/` |
-| `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast), with a progress line every 3 minutes, and prints its figures |
+| `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast, six codes side by side, about 95 CPU minutes each here), with a progress line every 3 minutes, and prints its figures |
 | `make cpu` | the CPU benchmark above |
 | `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
 | `make crossings` | runs the block benches at the specification's crossings (`scripts/crossings.toml`) and writes doc/crossings.rst |
