@@ -1,0 +1,60 @@
+Long runs
+=========
+
+The whole-circuit runs that CI refuses for lack of time, run outside CI by `make long`
+(scripts/long.py) with the sign-off options, except that a run whose title names another
+integration method uses it in place of trap. The drawn cells are simulated from their
+extraction (make extracted) and the other cells from their schematics, as in CI. Each run is
+one `signoff sim` of one bench at one corner, or of the typical corner with its mismatch
+samples, with JT_LONG=1. This file is written by scripts/long.py from the runs' logs after
+every run, and is not edited by hand. CPU is the sum of the ngspice processes of the run,
+retries included. The record of the runs up to commit 4be8eec, on the circuit before the
+divider's reset was mended and with the benches that paused on FRAME edges, is
+doc/long_runs_earlier.rst, as this script wrote it then.
+
+frame_fast at ss_cold
+---------------------
+
+Commit 2823035, started 2026-12-25 10:41 UTC with 6 ngspice processes at once, did not finish (stopped, or still running when this file was written).
+
+* ss_cold: 0 CPU s; no figures
+
+frame_fast at ff_hot
+--------------------
+
+Not started.
+
+ripple at ss_cold
+-----------------
+
+Not started.
+
+ripple at ff_hot
+----------------
+
+Not started.
+
+frame_fast at tt, mismatch samples 1 to 5
+-----------------------------------------
+
+Not started.
+
+frame_slow at tt
+----------------
+
+Not started.
+
+frame_slow at ss_cold
+---------------------
+
+Not started.
+
+frame_slow at ff_hot
+--------------------
+
+Not started.
+
+frame_slow at tt, mismatch samples 1 to 5
+-----------------------------------------
+
+Not started.
