@@ -1,9 +1,9 @@
 """Block benches at the crossings of the specification's ranges: `make crossings`.
 
-Runs `signoff sim scripts/crossings.toml` on the block benches at the five
-crossings that the configuration defines, then writes doc/crossings.rst from
-the run's spec/values.csv. With --record-only it writes the record from the
-last run.
+Runs `signoff sim scripts/crossings.toml` on the block benches at every
+crossing that the configuration defines, then writes doc/crossings.rst from
+the run's spec/values.csv, and exits non-zero when signoff did. With
+--record-only it writes the record from the last run.
 
 Usage: python3 scripts/crossings.py [--record-only]
 """
@@ -38,10 +38,12 @@ def main(arguments):
     args = parser.parse_args(arguments)
 
     printed = os.path.join(FOLDER, "sim.out")
+    status = 0
     if not args.record_only:
         result = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "-j", "2", "--out", FOLDER],
                                 capture_output=True, text=True, check=False)
         sys.stdout.write(result.stdout + result.stderr)
+        status = result.returncode
         with open(printed, "w") as handle:
             handle.write(result.stdout)
     with open(CONFIG, "rb") as handle:
@@ -56,7 +58,10 @@ def main(arguments):
             values[(row["row"], row["where"])] = row["value"]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True).stdout.strip()
     when = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    tree = f"on the uncommitted tree at {when}, based on commit {commit}" if changed else f"at commit {commit}, finished {when}"
     lines = [
         "Crossings",
         "=========",
@@ -64,7 +69,7 @@ def main(arguments):
         "The block benches that feed the model were run once outside CI at the crossings of the",
         "specification's supply, temperature and process ranges, with the drawn cells extracted and the",
         "others from their schematics (scripts/crossings.toml) and the sign-off options, by `make",
-        f"crossings` (scripts/crossings.py) at commit {commit}, finished {when}.",
+        f"crossings` (scripts/crossings.py) {tree}.",
         "This file is written by that script from the run's figures. An empty cell is a run that gave",
         f"no value; its log is under {FOLDER}/spec/BENCH/CROSSING/.",
         "",
@@ -92,7 +97,7 @@ def main(arguments):
                 lines.append("   " + line.rstrip())
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return 0
+    return status
 
 
 if __name__ == "__main__":
