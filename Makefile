@@ -38,7 +38,7 @@ extracted: venv layout
 pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
-# the six codes side by side, about 95 CPU minutes each on this machine; CI refuses them
+# the six codes side by side, about 33 CPU minutes each on this machine, as CI runs them
 typical: venv extracted
 	JT_LONG=1 signoff sim signoff/jolt_trickle.toml frame_fast --corner tt --samples 0
 

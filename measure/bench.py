@@ -28,15 +28,18 @@ INCLUDE_LINE = re.compile(r"^\.include ((?:ip|benches)/\S+)$", re.MULTILINE)
 FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted|.* failed!)", re.MULTILINE)
 
 
-# CPU minutes of one process at tt on this 8-core machine, from make cpu at commit 2823035
-# (9.4 CPU s a slot, 2.81 s on the machine of the earlier runs) times the slots that each
-# process simulates: frame_fast about 606 (a 30 us first run, then two frames and 14 slots
-# with 6 % to spare), frame_slow the same slow slots at the earlier ratio of 33 to 28, ripple
-# 42 + 292 + 560 slots in one process, power one fast and one slow run
-CPU_MINUTES = {"frame_fast": 95, "frame_slow": 111, "ripple": 140, "power": 111}
+# CPU minutes of one process at tt on this 8-core machine, from make cpu at commit d739dc6
+# (3.23 CPU s a slot, extracted core) times the slots that each process simulates:
+# frame_fast about 606 (a 30 us first run, then two frames and 14 slots with 6 % to spare),
+# frame_slow the same slow slots at the earlier ratio of 33 to 28, ripple 42 + 292 + 560
+# slots in one process, power one fast and one slow run side by side
+CPU_MINUTES = {"frame_fast": 33, "frame_slow": 39, "ripple": 48, "power": 39}
 TRANSIENTS = {"frame_fast": 6, "frame_slow": 6, "ripple": 1, "power": 2}
-# not one of them fits CI's 100 minutes at that speed, so none runs in CI
-IN_CI = set()
+# the runs that CI holds beside startup at three corners, its two startup faults and the
+# block benches: frame_fast, ripple and power at tt, 6 x 33 + 48 + 2 x 39 = 324 CPU min.
+# frame_fast at ss_cold and ff_hot would add 12 x 33 = 396 CPU min, about 50 minutes of
+# wall time on eight cores, and take CI past its 100 minutes
+IN_CI = {("frame_fast", "tt"), ("ripple", "tt"), ("power", "tt")}
 
 
 class BenchError(Exception):
@@ -302,8 +305,10 @@ def refusal(bench, corner, seed):
         return None
     where = f"mismatch sample {seed}" if seed else f"corner {corner}"
     runs, minutes = TRANSIENTS[bench], CPU_MINUTES[bench]
-    return (f"not run in CI at {where}: {runs} x {minutes} CPU min = {runs * minutes} CPU min, and its longest "
-            f"process alone takes {minutes} min of CI's 100; run with JT_LONG=1 (make long)")
+    held = sum(TRANSIENTS[name] * CPU_MINUTES[name] for name, _ in IN_CI)
+    return (f"not run in CI at {where}: {runs} x {minutes} CPU min = {runs * minutes} CPU min on top of the "
+            f"{held} CPU min of the whole-circuit runs that CI holds at tt and its startup runs, more than "
+            f"eight cores give within CI's 100 minutes; run with JT_LONG=1 (make long)")
 
 
 def main(arguments):

@@ -49,7 +49,7 @@ def test_clean_log_passes():
     assert not bench.FAILURE.search("Circuit: run\nNo. of Data Rows : 9145\nTotal analysis time = 71.7\n")
 
 
-@pytest.mark.parametrize("corner,seed", [("ss_cold", ""), ("ff_hot", ""), ("tt", "3"), ("tt", "")])
+@pytest.mark.parametrize("corner,seed", [("ss_cold", ""), ("ff_hot", ""), ("tt", "3")])
 def test_long_runs_fail_in_ci_with_their_reason(corner, seed, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -61,20 +61,17 @@ def test_long_runs_fail_in_ci_with_their_reason(corner, seed, monkeypatch, tmp_p
     assert bench.main(["frame_fast"]) == 1
     error = capsys.readouterr().err
     assert "not run in CI" in error
-    assert "6 x 95 CPU min = 570 CPU min" in error
+    assert "6 x 33 CPU min = 198 CPU min on top of the 324 CPU min" in error
 
 
-@pytest.mark.parametrize("name", ["frame_slow", "ripple", "power"])
-def test_other_whole_circuit_benches_fail_in_ci_at_typical_too(name, monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_SEED", "")
-    monkeypatch.delenv("JT_LONG", raising=False)
-    assert bench.main([name]) == 1
-    assert "not run in CI" in capsys.readouterr().err
+@pytest.mark.parametrize("name,corner,refused", [("frame_slow", "tt", True), ("ripple", "ss_cold", True), ("ripple", "ff_hot", True),
+                                                  ("power", "ss_cold", True), ("frame_fast", "tt", False), ("ripple", "tt", False),
+                                                  ("power", "tt", False)])
+def test_whole_circuit_runs_in_ci_are_those_at_typical_but_frame_slow(name, corner, refused):
+    text = bench.refusal(name, corner, "")
+    assert (text is not None) == refused
+    if refused:
+        assert text.startswith(f"not run in CI at corner {corner}: ")
 
 
 def test_missing_header_fails(monkeypatch, tmp_path):
