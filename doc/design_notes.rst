@@ -83,9 +83,10 @@ each; power and startup run their two speeds side by side. A run that ngspice
 stops with "timestep too small" (doc/failures/solver_stops_corners.rst) is run
 again with the other integration method (gear after trap, trap after gear),
 and after a second stop with its own method and 0.7 times the maximum step,
-and the bench's log says so; a third stop fails the bench. Because of their CPU time, frame_fast, frame_slow,
-ripple and power refuse in CI with their arithmetic at every corner and run
-with `make long`; startup runs in CI at every corner.
+and the bench's log says so; a third stop fails the bench. CI runs frame_fast, ripple and power at tt and startup
+at every corner. Because of their CPU time, frame_fast, ripple and power at
+ss_cold and ff_hot, frame_slow at every corner and the mismatch samples of the
+frame benches refuse in CI with their arithmetic and run with `make long`.
 
 The ripple bench finds its starting level from a first run of one whole frame,
 not two, because the frame average of the switched current does not depend on

@@ -171,9 +171,10 @@ column names.
    * - L5
      - CI never reached the corners.
      - serious
-     - CI runs startup and the block benches at all three corners. On the machine of the present
-       sessions a frame_fast process is about 95 CPU minutes (9.4 CPU s a slot), so no whole-frame
-       bench fits in CI's 100 minutes, at tt either, and each refuses with its arithmetic.
+     - CI runs startup and the block benches at all three corners, and frame_fast, ripple and power at
+       tt. At 3.23 CPU s a slot (make cpu at d739dc6) a frame_fast process is about 33 CPU minutes, so
+       frame_fast at ss_cold and ff_hot would add about 400 CPU minutes and take CI past its 100
+       minutes; those runs, frame_slow and the mismatch samples refuse with their arithmetic.
        ``make long`` runs them outside CI and keeps doc/long_runs.rst, failures included. A run that
        ngspice stops is run again with the other integration method.
      - CI's log; doc/long_runs.rst
