@@ -39,8 +39,9 @@ pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
 
 # the six codes side by side, about 33 CPU minutes each on this machine, as CI runs them
+# and each code's progress printed every three minutes (scripts/typical.py)
 typical: venv extracted
-	JT_LONG=1 signoff sim signoff/jolt_trickle.toml frame_fast --corner tt --samples 0
+	python3 scripts/typical.py
 
 cpu: venv extracted
 	python3 scripts/cpu.py --extracted
