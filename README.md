@@ -83,19 +83,20 @@ Drawn cells, each from its own configuration in the same run (signoff/jt_*.toml;
 <!-- end of results table -->
 
 The table is signoff's own. CI runs the block benches, startup and the drawn
-cells at all three corners, and the two pulse-edge rows over five mismatch
-samples at tt. It runs no whole frame. On this machine a slot of jt_dac costs
-9.4 CPU s (`make cpu` at 2823035, against 2.81 s on the machine of the earlier
-runs, with the same Newton iterations), so a frame_fast process is about 95 CPU
-minutes and one of them alone would take 95 of CI's 100 minutes. frame_fast,
-frame_slow, ripple and power therefore refuse in CI at every corner with that
-arithmetic, and their rows, function_tt and linearity_tt_extracted among them,
-are in `signoff/pending` with the last run that met them (the CI run of 4be8eec,
-92 minutes on the earlier machine). `make typical` runs frame_fast at tt outside
-CI. The power rows measure jt_dac alone, because the code register is not built
-yet. Each pulse of frame_fast's second frame is audited against the falling CLK
-edges: the rows stray_pulses_fast and on_slots_fast count pulses off by more
-than 3 ns from a whole number of slots, and on-slots that differ from the code.
+cells at all three corners, the two pulse-edge rows over five mismatch samples
+at tt, and frame_fast, ripple and power at tt. On this machine a slot of jt_dac
+costs 3.23 CPU s (`make cpu` at d739dc6), so a frame_fast process is about 33
+CPU minutes, and the runs that CI holds at tt come to 6 x 33 + 48 + 2 x 39 =
+324 CPU minutes. frame_fast at ss_cold and ff_hot would add 12 x 33 = 396 CPU
+minutes and take CI past its 100 minutes on eight cores, so frame_fast, ripple
+and power at ss_cold and ff_hot, frame_slow at every corner and the mismatch
+samples of the frame benches refuse in CI with their arithmetic. Their rows are
+in `signoff/pending`; `make long` ran frame_fast at ss_cold and ff_hot (Runs
+outside CI). The power rows measure jt_dac alone, because the code register is
+not built yet. Each pulse of frame_fast's second frame is audited against the
+falling CLK edges: the rows stray_pulses_fast and on_slots_fast count pulses
+off by more than 3 ns from a whole number of slots, and on-slots that differ
+from the code.
 
 The startup bench also follows the divider's outputs, FRAME and LOAD from the
 release of reset to the first clock edge after enable. Before stage 7's master
@@ -164,8 +165,8 @@ with one starving unit, 1.25 MHz at tt).
 | frame_fast | tt sample 2 | 71dd74d, trap | err_lsb 0.147 (at most 0.75), step_err_lsb 0.004, gain +0.88 %; one isolated pulse of code 1 is 3.4 ns short, so stray_pulses is 1 | 9948 s |
 | frame_fast | ss_cold | 35b4f68 (extracted core), gear | failed: code 0 stopped at 3.0 us, and no code found a second FRAME edge, because the reset release left FRAME high | 6435 s |
 
-The rows up to 35b4f68 are doc/long_runs_earlier.rst. The CPU of those runs was
-measured on the earlier machine, about 3.3 times faster than this one. The
+The rows up to 35b4f68 are doc/long_runs_earlier.rst; their CPU was measured
+on the machines of those sessions. The
 mismatch samples are not the nominal circuit: against the nominal run at tt (CI
 run of 7a1358f, the same circuit, on-current 100.42 nA and mean pulse dt -0.77
 ns at code 255, frame 205.2 us), sample 1 gives 100.81 nA, +1.02 ns and 155.8
@@ -178,7 +179,18 @@ pulse_dt_merged_mismatch). The current reaches half its level about 2.5 ns
 after the switch closes, while the switch charges its cascode's source, and
 that charge returns as a tail after it opens.
 
-<!-- crossings and convergence -->
+The block benches ran once at six crossings of the specification's ranges (`make
+crossings` at commit 98cc9a8, doc/crossings.rst, drawn cells extracted): ss at
+1.32 and at 1.08 V and 0 C with wcs passives, ff at 1.08 V and 70 C with bcs
+passives, ss with bcs and ff with wcs passives, and fs at 1.08 V and 70 C with
+wcs passives, where the slow ring's bias line settled last (S6). Every block row
+held at all six: per-pulse dt -0.3505 to +0.0146 ns (at most 1.5 either way),
+ring ratio 4.19 to 4.38, no divider count error, the divider's fall dip 0.709
+to 0.729 VDD (at least 0.6), and decode paths of 0.059 to 0.128 slot (fast) and
+0.228 to 0.493 slot (ripple). The fast ring spans 0.97 to 2.32 MHz there, and
+the slow ring reaches its steady period 21.5 to 34.5 us after enable, 32.1 us
+at the fs crossing.
+
 With reltol and chgtol four times tighter, the block figures and startup on the
 extracted core moved by at most 0.003 ns (pulse dt), 0.0002 slot (decode),
 0.0002 (ring ratio) and 3e-6 frames (startup) (`make convergence` at 04eb59a,
@@ -223,11 +235,12 @@ startup bench, which is also one unpaused run, stopped twice in slow mode in
 earlier form of its deck, and at ff_hot at 35.8 us, naming rst_n and iref. Both
 gear retries ran through, and the ff_hot run met every startup row.
 
-While a frame bench runs, it prints one line for each code every 3 minutes.
-signoff's ngspice start-up file sets norefvalue, which a deck cannot clear, so
-ngspice writes nothing during a transient, and the line gives the run's phase
-(its main run's stop time once the first run has set it) and its CPU time so
-far.
+While a frame bench runs, it writes one line for each code every 3 minutes to
+its command log: signoff's ngspice start-up file sets norefvalue, which a deck
+cannot clear, so ngspice writes nothing during a transient, and the line gives
+the run's phase (its main run's stop time once the first run has set it) and
+its CPU time so far. signoff keeps that log until the bench ends, so `make
+typical` (scripts/typical.py) prints those lines from the log as they come.
 
 ## CPU time
 
@@ -245,16 +258,17 @@ and prints the figures of those 20 slots:
 | first circuit (review of the first landing) | 4.8 s | 430 / 210 | 3.7 | 444 |
 | this circuit, 10 ns maximum step (`make cpu` at commit 4ba652a, 2026-12-24) | 2.81 s | 466 / 231 | 3.65 | 336 |
 | drawn core, extracted, fingers merged (`make cpu` at commit e78743a, 2026-12-25, loaded) | 3.64 s loaded | 471 / 226 | 3.60 | 336 |
-| drawn core at commit 2823035, this machine, two other runs beside it | 9.36 s | 465 / 222 | 3.61 | 337 |
-| commit d4c0c0a on this machine at the same time | 9.42 s | 471 / 226 | 3.60 | 336 |
+| drawn core at commit 2823035, the slower machine of an earlier session, two other runs beside it | 9.36 s | 465 / 222 | 3.61 | 337 |
+| commit d4c0c0a on that machine at the same time | 9.42 s | 471 / 226 | 3.60 | 336 |
+| drawn core at commit d739dc6, this machine, nothing beside it (`make cpu`, 2026-12-25 11:25 UTC) | 3.23 s | 465 / 222 | 3.61 | 337 |
 | target of the corners work | 1.6 s | | | |
 
-The last two rows were run side by side on the machine of this project's
-present sessions, which runs ngspice about 3.3 times slower than the machine of
-the earlier rows. The Newton iterations a slot are the same (2,517 and 2,531),
-so stage 7's CLK-gated reset device and the smaller VRN capacitor add no cost;
-the machine sets the CPU a slot. At 9.4 s a slot no whole-frame bench fits in
-CI (Results).
+The rows at 2823035 and d4c0c0a were run side by side on the machine of an
+earlier session, which ran ngspice about 3.3 times slower than the others. The
+Newton iterations a slot are the same (2,517 and 2,531), so stage 7's CLK-gated
+reset device and the smaller VRN capacitor add no cost; the machine sets the
+CPU a slot. On this project's present machine the circuit of d739dc6 costs 3.23
+s a slot with the same points and iterations (2,480 Newton iterations a slot).
 
 The device count fell by 24 %, and the CPU a slot by 41 %, but the time points
 a slot did not fall. `make cpu` now runs the extracted core (`make extracted`)
@@ -340,7 +354,7 @@ From the project's root on a fresh machine:
 | `make rules` | the latch-up tie and wide-line spacing script on every drawn cell |
 | `make extracted` | extracts the drawn cells and merges their fingers for the benches |
 | `make pictures` | the pictures in `doc/layout/` |
-| `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast, six codes side by side, about 95 CPU minutes each here), with a progress line every 3 minutes, and prints its figures |
+| `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast, six codes side by side, about 33 CPU minutes each here), with a progress line for each code every 3 minutes, and prints signoff's figures; it ends with signoff's exit status |
 | `make cpu` | the CPU benchmark above |
 | `make convergence` | reruns the block benches (or `BENCHES="..."`) with reltol and chgtol four times tighter and writes doc/convergence.rst |
 | `make crossings` | runs the block benches at the specification's crossings (`scripts/crossings.toml`) and writes doc/crossings.rst |
