@@ -11,7 +11,7 @@ The table counts the runs that ngspice stopped with "timestep too small" in shor
 the same circuit (benches/stops.sp, no retry) from the supply ramp to the time given, with
 reset released at 3 us and EN raised at 4 us, on one thread with the sign-off options
 (trapezoidal method, reltol 1e-4, chgtol 1e-16). A stopped run counts up to its stop.
-The runs were made by scripts/stops.py from the uncommitted tree at 2026-12-25 09:26 UTC (on top of d4c0c0a), the uncommitted tree at 2026-12-25 09:38 UTC (on top of d4c0c0a), the uncommitted tree at 2026-12-25 09:42 UTC (on top of d4c0c0a), beside other
+The runs were made by scripts/stops.py from commit 4c448e4 on 2026-12-25, commit 938b096 on 2026-12-25, commit a48f227 on 2026-12-25, beside other
 simulations, so the CPU times are loaded figures.
 
 .. list-table::
@@ -29,60 +29,60 @@ simulations, so the CPU times are loaded figures.
    * - tt
      - fast
      - 44 us
-     - 0
-     - 44.0
+     - 0, 127, 255
+     - 132.0
      - 0
      - 0.00
-     - 697
-     - 0.7049
+     - 803
+     - 0.7053
    * - ss_cold
      - fast
      - 44 us
-     - 0
-     - 44.0
+     - 0, 127, 255
+     - 132.0
      - 0
      - 0.00
-     - 590
-     - 0.7705
+     - 703
+     - 0.7713
    * - ff_hot
      - fast
      - 44 us
-     - 0, 255
-     - 48.5
-     - 1
-     - 20.62
-     - 929
-     - 0.5554
+     - 0, 127, 255
+     - 132.0
+     - 0
+     - 0.00
+     - 948
+     - 0.5556
    * - tt
      - slow
      - 150 us
-     - not run
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0, 127, 255
+     - 450.0
+     - 0
+     - 0.00
+     - 706
+     - 3.1474
    * - ss_cold
      - slow
      - 150 us
-     - not run
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0, 127, 255
+     - 353.0
+     - 1
+     - 2.83
+     - 485
+     - 3.3583
    * - ff_hot
      - slow
      - 150 us
-     - not run
-     - 
-     - 
-     - 
-     - 
+     - 0, 127, 255
+     - 36.8
+     - 3
+     - 81.52
+     - 102
      - 
 
-In all, 1 of the runs stopped in 136.5 us of simulated time (7.33 a ms), for 37 CPU minutes.
-The stops came at ff_hot fast code 0 at 4.495 us.
+In all, 4 of the runs stopped in 1235.8 us of simulated time (3.24 a ms), for 62 CPU minutes.
+The stops came at ss_cold slow code 127 at 52.981 us; ff_hot slow code 0 at 4.193 us; ff_hot slow code 127 at 27.527 us; ff_hot slow code 255 at 5.082 us.
 
 The benches keep their retries. A run that stops is run again with the other integration
 method, then with its own method and 0.7 times the maximum step, and a third stop fails the
