@@ -273,9 +273,11 @@ The drawn core was reviewed after it landed. The findings S1 to S6 are answered 
      - The whole-circuit decks never pause. A 30 us first run (150 us in slow mode) gives the slot,
        and one run from the supply ramp goes to a stop time set from it with 6 % to spare; the frames
        are found afterwards, and a missing edge fails the bench. startup runs once to 64 clock periods
-       of the slowest sign-off corner. Stops still come in unpaused runs (ff_hot fast at 4.5 us, startup in
-       slow mode at ss_cold and ff_hot), so the retries stay.
-     - doc/solver_stops.rst; frame_fast at ss_cold in doc/long_runs.rst
+       of the slowest sign-off corner. In 18 short unpaused runs no fast-mode run stopped, but four
+       slow-mode runs did (ss_cold once, ff_hot three times), and startup stopped in slow mode at
+       ss_cold and ff_hot, so the retries stay. frame_fast at ss_cold and ff_hot ran through with no
+       stop in ``make long``.
+     - doc/solver_stops.rst; frame_fast at ss_cold and ff_hot in doc/long_runs.rst
    * - S5
      - frame_fast at tt, mismatch sample 2, timed its pulses 1.66 to 1.74 ns short on average against
        the 1.5 ns per-pulse budget of DR2, and no row judged the pulse edge under mismatch.

@@ -46,6 +46,13 @@ at 7.1 us, to 60 us) and moved the pulse dt of pulse_edge at tt by only 0.04 ns 
 against -0.188 ns isolated, extracted core, 2026-12-25), but make cpu with it had not
 reached the end of its 30 us warm-up after 11 minutes, against about 3 minutes with trap,
 so it is no retry.
-`make long` runs frame_fast and frame_slow at ss_cold and ff_hot with gear from the start,
-where trap stopped in almost every code, and falls back to trap. Gear and trap gave the same
-ripple at ff_hot, 0.311 LSB (doc/long_runs.rst).
+Gear and trap gave the same ripple at ff_hot, 0.311 LSB (doc/long_runs_earlier.rst).
+
+Most of these stops came within a microsecond of a pause of ngspice on a FRAME edge,
+which fell inside a full-strength edge. The whole-circuit decks now run one unpaused
+transient each (doc/design_notes.rst), and `make long` runs every bench with trap from
+the start. On the circuit of commit a48f227, frame_fast at ss_cold and ff_hot ran through
+with no stop in all twelve codes (doc/long_runs.rst), and 18 short runs of the whole
+circuit (doc/solver_stops.rst) had no stop in fast mode, but four in slow mode: ss_cold
+code 127 at 53.0 us and all three codes at ff_hot, at 4.2, 5.1 and 27.5 us. Slow mode
+still stops, so the retries stay.
