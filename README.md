@@ -245,7 +245,11 @@ whole circuit (doc/solver_stops.rst, commits a48f227 to 4c448e4, with the
 circuit and decks of the CI run of the results table: codes 0, 127 and 255, 44 us in fast mode and 150 us in slow mode
 at each corner, no retry), no fast-mode run stopped in 396 us, while four
 slow-mode runs stopped: ss_cold code 127 at 53.0 us, and all three at ff_hot,
-at 4.2, 5.1 and 27.5 us. The retries therefore stay, for slow mode above all.
+at 4.2, 5.1 and 27.5 us. The retries therefore stay in slow mode. They stay
+in fast mode too: the table before it (doc/solver_stops.rst as committed in
+2823035, runs of trees on top of d4c0c0a with jt_bias's VRN capacitor still 15
+um) had one fast-mode stop in 136.5 us, ff_hot code 0 at 4.495 us, just after
+EN.
 In the CI run of 0f7103e the slow-mode runs of code 128 at tt stopped at 14.592
 us, in the startup bench and in the power bench alike (the same deck start),
 and the slow startup run at ff_hot stopped at 35.8 us, as it had in the runs of
