@@ -168,6 +168,7 @@ with one starving unit, 1.25 MHz at tt).
 | frame_fast | ss_cold | 0e648b2, trap | every code ran through with no solver stop: err_lsb 0.035 (at most 0.75), step_err_lsb 0.0064, gain +33.6 % (R_L 5.32 MOhm, reported only), 0 stray pulses, 0 on-slot errors, frame 197.5 us | 12405 s |
 | frame_fast | ff_hot | a48f227, trap | every code ran through with no solver stop: err_lsb 0.022, step_err_lsb 0.0014, gain -31.8 % (R_L 2.72 MOhm), 0 stray pulses, 0 on-slot errors, frame 142.2 us | 13878 s |
 | frame_fast | tt, no samples (`make typical` on a fresh clone, empty HOME, its target before scripts/typical.py) | a48f227, trap | ended with success: err_lsb 0.029, step_err_lsb 0.0038, gain +0.58 %, 0 stray pulses, 0 on-slot errors; 81 min of wall time beside other runs | 15004 s |
+| frame_fast | tt, no samples (`make typical` through scripts/typical.py on a fresh clone, empty HOME) | 0f7103e, trap | ended with success (make's exit status 0) after 39 min of wall time, with 70 progress lines over the run; the same figures as the CI run of 0f7103e (err_lsb 0.0289, step_err_lsb 0.0038, 0 stray pulses, 0 on-slot errors) | 12969 s |
 | frame_fast | tt samples 1 to 5 | 4c448e4, trap | stopped after a minute, by its process id, to free the cores for CI; no figures | |
 | ripple | ss_cold | ec065cd, trap | pp 0.108 LSB (at most 0.5) | 2394 s |
 | ripple | ff_hot | ec065cd, trap | pp 0.311 LSB, after one stop at 6.8 us and its retry | 2552 s |
