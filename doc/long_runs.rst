@@ -35,12 +35,16 @@ Commit a48f227, started 2026-12-25 12:11 UTC with 6 ngspice processes at once, e
 ripple at ss_cold
 -----------------
 
-Not started.
+Commit 0f7103e, started 2026-12-25 14:43 UTC with 1 ngspice processes at once, ended 2026-12-25 15:35 UTC with exit status 0 after 51 min of wall time.
+
+* ss_cold: 3022 CPU s; pp_lsb 0.079373
 
 ripple at ff_hot
 ----------------
 
-Not started.
+Commit 0f7103e, started 2026-12-25 14:43 UTC with 1 ngspice processes at once, ended 2026-12-25 15:38 UTC with exit status 0 after 54 min of wall time.
+
+* ff_hot: 3210 CPU s; pp_lsb 0.2495
 
 frame_fast at tt, mismatch samples 1 to 5
 -----------------------------------------

@@ -96,8 +96,8 @@ CPU minutes, and the runs that CI holds at tt come to 6 x 33 + 48 + 2 x 39 =
 minutes and take CI past its 100 minutes on eight cores, so frame_fast, ripple
 and power at ss_cold and ff_hot, frame_slow at every corner and the mismatch
 samples of the frame benches refuse in CI with their arithmetic. Their rows are
-in `signoff/pending`; `make long` ran frame_fast at ss_cold and ff_hot (Runs
-outside CI). A row whose limit holds at every corner shows as not measured
+in `signoff/pending`; `make long` ran frame_fast and ripple at ss_cold and ff_hot
+(Runs outside CI). A row whose limit holds at every corner shows as not measured
 while two of its corners refuse, even where tt gave a figure: at tt the CI run
 above gave ripple 0.150 LSB peak to peak, 0 stray pulses, 0 on-slot errors, a
 worst error of 0.0289 LSB at codes 1, 127, 128 and 255, a worst step error of
@@ -167,6 +167,8 @@ with one starving unit, 1.25 MHz at tt).
 |---|---|---|---|---|
 | frame_fast | ss_cold | 0e648b2, trap | every code ran through with no solver stop: err_lsb 0.035 (at most 0.75), step_err_lsb 0.0064, gain +33.6 % (R_L 5.32 MOhm, reported only), 0 stray pulses, 0 on-slot errors, frame 197.5 us | 12405 s |
 | frame_fast | ff_hot | a48f227, trap | every code ran through with no solver stop: err_lsb 0.022, step_err_lsb 0.0014, gain -31.8 % (R_L 2.72 MOhm), 0 stray pulses, 0 on-slot errors, frame 142.2 us | 13878 s |
+| ripple | ss_cold | 0f7103e, trap | pp 0.079 LSB (at most 0.5), no solver stop | 3022 s |
+| ripple | ff_hot | 0f7103e, trap | pp 0.250 LSB, no solver stop | 3210 s |
 | frame_fast | tt, no samples (`make typical` on a fresh clone, empty HOME, its target before scripts/typical.py) | a48f227, trap | ended with success: err_lsb 0.029, step_err_lsb 0.0038, gain +0.58 %, 0 stray pulses, 0 on-slot errors; 81 min of wall time beside other runs | 15004 s |
 | frame_fast | tt, no samples (`make typical` through scripts/typical.py on a fresh clone, empty HOME) | 0f7103e, trap | ended with success (make's exit status 0) after 39 min of wall time, with 70 progress lines over the run; the same figures as the CI run of 0f7103e (err_lsb 0.0289, step_err_lsb 0.0038, 0 stray pulses, 0 on-slot errors) | 12969 s |
 | frame_fast | tt samples 1 to 5 | 4c448e4, trap | stopped after a minute, by its process id, to free the cores for CI; no figures | |
