@@ -42,6 +42,9 @@ def main(command=COMMAND, log=LOG):
         lines, seen = new_progress(log, seen)
         for line in lines:
             print(line, flush=True)
+    # the lines written between the last look and the end of signoff
+    for line in new_progress(log, seen)[0]:
+        print(line, flush=True)
     return process.returncode
 
 

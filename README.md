@@ -161,7 +161,10 @@ doc/long_runs.rst is written by scripts/long.py from the logs of the runs of
 this circuit. doc/long_runs_earlier.rst is the same script's record of the runs
 up to commit 4be8eec, made with the benches that paused on FRAME edges and,
 before e78743a, on the schematic of the circuit before the layout (ring stages
-with one starving unit, 1.25 MHz at tt).
+with one starving unit, 1.25 MHz at tt). Every run of this circuit in the table
+(the rows down to the mismatch run) simulates the four drawn cells from their
+extraction and jt_bias, jt_tff, jt_pulse_ff and jt_filter from their
+schematics, as CI does.
 
 | bench | corner or sample | commit, method | result | CPU |
 |---|---|---|---|---|
