@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all venv test layout rules extracted pictures typical cpu convergence crossings signoff long clean
+.PHONY: all venv test layout rules extracted flow pictures typical cpu convergence crossings signoff long clean
 
 all: venv
 
@@ -34,6 +34,11 @@ extracted: venv layout
 	mkdir -p build/merged
 	for cell in $(DRAWN); do python3 scripts/merge_fingers.py build/extracted/$$cell.spice ip/$$cell.sp build/merged/$$cell.spice || exit 1; done
 
+# the code register through the kit's stock OpenROAD flow into build/flow, and its
+# routed netlist at transistor level for the power bench
+flow: venv
+	bash flow/run.sh build/flow
+
 # the pictures in doc/layout, from the GDS of make layout
 pictures: layout
 	CELLS="$(DRAWN)" klayout -zz -r layout/png.py
@@ -55,11 +60,11 @@ convergence: venv extracted
 crossings: venv extracted
 	python3 scripts/crossings.py
 
-signoff: venv extracted
+signoff: venv extracted flow
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # the runs that CI refuses, at most six ngspice at once; writes doc/long_runs.rst
-long: venv extracted
+long: venv extracted flow
 	python3 scripts/long.py
 
 clean:

@@ -9,9 +9,10 @@ pulse edge error of the output path
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference current with a real source resistance
+* reference current with the pin's resistance and capacitance of the whole-circuit benches
 iref iref vss 100n
-riref iref vss 10g
+riref iref vss 1g
+ciref iref vss 1p
 
 * ring clock, 2 ns edges, falling at 0.4 us + k x 0.8 us
 vck ckr vss pulse({vdd} 0 0.4u 2n 2n 0.398u 0.8u)
@@ -44,14 +45,17 @@ let il = @n.xdut.xmcl.nsg13_lv_pmos[ids]
 
 * steady current over three slots of the long pulse
 meas tran iavg avg il from=15.6u to=18.0u
+meas tran plevel avg v(p) from=15.6u to=18.0u
 
 * windows reach half a gap beyond each pulse, so the tail drained after a pulse
 * matches the tail that the pulse refills
 meas tran q1 integ il from=3.605u to=7.605u
 meas tran q2 integ il from=7.605u to=12.405u
+meas tran ioff avg il from=12.0u to=13.8u
 let dt1 = (q1/iavg - 0.8u)*1e9
 let dt2 = (q2/iavg - 1.6u)*1e9
 let ina = abs(iavg)*1e9
+let ioffna = ioff/iavg*ina
 
 * isolated pulse timed at half its current, as the frame benches' pulse audit times it
 * the current takes about 2.5 ns to reach half while the switch charges the cascode's
@@ -82,6 +86,8 @@ echo "dt_isolated_ns = $&dt1"
 echo "dt_merged_ns = $&dt2"
 echo "dt_half_current_ns = $&dthalf"
 echo "i_load_na = $&ina"
+echo "i_off_na = $&ioffna"
+echo "p_level_v = $&plevel"
 echo "s_step_mv = $&sstep"
 echo "rail_excursion_mv = $&beyond_mv"
 .endc

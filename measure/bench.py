@@ -165,8 +165,10 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, temp
             deck = deck_for_code(template, code, root, header, netlist, slow)
             if attempt:
                 deck = with_retry_options(deck, retries[attempt - 1])
+            # the Popen is kept: one dropped while its process runs is reaped by the next Popen,
+            # and wait4 below would then never see it end
             process = start(work, deck)
-            running[process.pid] = ((name, label, code, slow), attempt, work)
+            running[process.pid] = ((name, label, code, slow), attempt, work, process)
         pid, status, usage = os.wait4(-1, os.WNOHANG)
         if not pid:
             if time.monotonic() - reported >= PROGRESS_SECONDS:
@@ -176,7 +178,7 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, temp
             continue
         if pid not in running:
             continue
-        run, attempt, work = running.pop(pid)
+        run, attempt, work, _ = running.pop(pid)
         name, label = run[0], run[1]
         reason = finish(work, status, usage, label if not attempt else f"{label}, retry {attempt}")
         cpu = usage.ru_utime + usage.ru_stime + results.get(name, (None, 0.0))[1]
@@ -217,7 +219,7 @@ def report_progress(running):
     """One line a running deck. signoff's .spiceinit sets norefvalue, and ngspice cannot
     clear that flag from a deck, so a transient writes nothing while it runs; the line
     gives the run's phase from its log and its CPU time so far."""
-    for pid, ((name, label, code, slow), attempt, work) in sorted(running.items(), key=lambda entry: entry[1][0][0]):
+    for pid, ((name, label, code, slow), attempt, work, _) in sorted(running.items(), key=lambda entry: entry[1][0][0]):
         try:
             with open(os.path.join(work, "run.log"), errors="replace") as handle:
                 where = phase(handle.read())
@@ -239,23 +241,89 @@ def startup_bench(folder, root, header, netlist, vdd):
 
 
 POWER_LINE = re.compile(r"^power_uw = (\S+)$", re.MULTILINE)
+REGISTER_LINE = re.compile(r"^register_uw = (\S+)$", re.MULTILINE)
+REGISTER_NETLIST = os.path.join("build", "flow", "jt_code_reg.spice")
+SLOT_PARAM = re.compile(r"^\.param slot=.*$", re.MULTILINE)
+BUILD_INCLUDE = re.compile(r"^\.include (build/\S+)$", re.MULTILINE)
+FRAME_EDGE = re.compile(r"^tframe([23])\s*=\s*(\S+)", re.MULTILINE)
+
+
+def printed_value(text, pattern, label, name):
+    """The one value that a run's log prints under name."""
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{label}: {len(found)} '{name}' lines in its log, 1 expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{label}: unreadable {name} '{found[0]}'") from None
+    if not value > 0 or value == float("inf"):
+        raise BenchError(f"{label}: {name} is {found[0]}, a supply draws positive power")
+    return value
+
+
+def frame_slot(text, label):
+    """Slot of the frame that a power run averaged over, from the FRAME edges in its log."""
+    edges = {}
+    for number, value in FRAME_EDGE.findall(text):
+        if number in edges:
+            raise BenchError(f"{label}: two tframe{number} lines in its log")
+        try:
+            edges[number] = float(value)
+        except ValueError:
+            raise BenchError(f"{label}: unreadable tframe{number} '{value}'") from None
+    if set(edges) != {"2", "3"}:
+        raise BenchError(f"{label}: the log does not give both FRAME edges of the measured frame")
+    if not edges["3"] > edges["2"] > 0:
+        raise BenchError(f"{label}: FRAME edges at {edges['2']} and {edges['3']} s do not make a frame")
+    return (edges["3"] - edges["2"]) / 256
+
+
+def register_netlist(root):
+    path = os.path.join(root, REGISTER_NETLIST)
+    if not os.path.isfile(path):
+        raise BenchError(f"no register netlist {REGISTER_NETLIST}; `make flow` writes it")
+    return path
+
+
+def register_template(template, root, slot):
+    """The register deck timed in the given slot, its netlist included from the project."""
+    if not SLOT_PARAM.search(template):
+        raise BenchError("the register deck has no '.param slot=' line")
+    if not BUILD_INCLUDE.search(template):
+        raise BenchError("the register deck includes no netlist from build/")
+    template = SLOT_PARAM.sub(f".param slot={slot:.6g}", template, count=1)
+    return BUILD_INCLUDE.sub(lambda match: f".include {os.path.join(root, match.group(1))}", template)
 
 
 def power_bench(folder, root, header, netlist):
-    """Supply power of code 128 in both speeds, two runs side by side."""
+    """Supply power of code 128 in both speeds: jt_dac in two runs side by side, then the routed
+    code register alone over a frame as long as the one that jt_dac's run averaged over."""
+    register_netlist(root)
+    with open(os.path.join(root, "benches", "power_register.sp")) as handle:
+        register_deck = handle.read()
+
     speeds = (("fast", 0), ("slow", 1))
     runs = [(speed, f"{speed} mode", 128, slow) for speed, slow in speeds]
     run_decks("power", runs, folder, root, header, netlist, 2)
-    for speed, _ in speeds:
+
+    for speed, slow in speeds:
+        label = f"{speed} mode"
         with open(os.path.join(folder, speed, "run.log")) as handle:
-            found = POWER_LINE.findall(handle.read())
-        if len(found) != 1:
-            raise BenchError(f"{speed} mode: {len(found)} 'power_uw' lines in its log, 1 expected")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{speed} mode: unreadable power '{found[0]}'") from None
-        print(f"{speed}_uw = {value:.5g}")
+            text = handle.read()
+        dac = printed_value(text, POWER_LINE, label, "power_uw")
+        slot = frame_slot(text, label)
+
+        name = f"register_{speed}"
+        template = register_template(register_deck, root, slot)
+        run_decks("power_register", [(name, f"register, {label}", 128, slow)], folder, root, header, netlist, 1,
+                  template=template)
+        with open(os.path.join(folder, name, "run.log")) as handle:
+            register = printed_value(handle.read(), REGISTER_LINE, f"register, {label}", "register_uw")
+
+        print(f"# jt_dac, {label}: {dac:.5g} uW")
+        print(f"# code register, {label}: {register:.4g} uW over a frame of {slot * 256e6:.1f} us")
+        print(f"{speed}_uw = {dac + register:.5g}")
 
 
 STOP_TIME = re.compile(r"time = ([0-9.eE+-]+)")

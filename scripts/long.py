@@ -8,7 +8,10 @@ failures. Runs that did not finish or did not start are listed as such.
 A run that has been started before (its stamp is in build/long) is not run
 again unless --again is given.
 
-Usage: python3 scripts/long.py [--record-only] [--again]
+--only NAME,NAME runs those entries again (names as in build/long, such as
+ripple_ff_hot) and no others.
+
+Usage: python3 scripts/long.py [--record-only] [--again] [--only NAMES]
 """
 
 import argparse
@@ -189,7 +192,12 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record-only", action="store_true")
     parser.add_argument("--again", action="store_true")
+    parser.add_argument("--only", default="")
     args = parser.parse_args(arguments)
+    chosen = [name for name in args.only.split(",") if name]
+    unknown = sorted(set(chosen) - {name_of(run) for run in RUNS})
+    if unknown:
+        raise SystemExit(f"no run named {', '.join(unknown)}")
     if args.record_only:
         record()
         return 0
@@ -198,6 +206,10 @@ def main(arguments):
     if args.again:
         for path in glob.glob(os.path.join(FOLDER, "*.stamp")) + glob.glob(os.path.join(FOLDER, "*.end")):
             os.remove(path)
+    for name in chosen:
+        for ending in (".stamp", ".end"):
+            if os.path.exists(os.path.join(FOLDER, name + ending)):
+                os.remove(os.path.join(FOLDER, name + ending))
     running = {}
 
     def stop(signum, frame):
@@ -207,7 +219,8 @@ def main(arguments):
         sys.exit(1)
 
     signal.signal(signal.SIGTERM, stop)
-    pending = [run for run in RUNS if not os.path.exists(os.path.join(FOLDER, name_of(run) + ".stamp"))]
+    pending = [run for run in RUNS if not os.path.exists(os.path.join(FOLDER, name_of(run) + ".stamp"))
+               and (not chosen or name_of(run) in chosen)]
     while pending or running:
         free = CORES - sum(entry[2] for entry in running.values())
         while pending and free > 0:

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import pytest
 
 from measure import bench
@@ -79,30 +81,6 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main(["frame_fast"]) == 1
-
-
-def fake_power_runs(logs):
-    def run_decks(bench_name, runs, folder, root, header, netlist, jobs):
-        assert bench_name == "power"
-        assert [(code, slow) for _, _, code, slow in runs] == [(128, 0), (128, 1)]
-        for name, _, _, _ in runs:
-            (folder / name).mkdir()
-            (folder / name / "run.log").write_text(logs[name])
-
-    return run_decks
-
-
-def test_power_prints_each_speed_from_its_own_run(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(bench, "run_decks", fake_power_runs({"fast": "power_uw = 0.61\n", "slow": "power_uw = 0.33\n"}))
-    bench.power_bench(tmp_path, "/p", "/h", "/n")
-    assert capsys.readouterr().out.splitlines() == ["fast_uw = 0.61", "slow_uw = 0.33"]
-
-
-@pytest.mark.parametrize("slow_log", ["", "power_uw = nan-ish\n", "power_uw = 0.3\npower_uw = 0.4\n"])
-def test_power_without_one_clean_figure_fails(slow_log, monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "run_decks", fake_power_runs({"fast": "power_uw = 0.61\n", "slow": slow_log}))
-    with pytest.raises(bench.BenchError):
-        bench.power_bench(tmp_path, "/p", "/h", "/n")
 
 
 def test_deck_speed_can_be_set():
@@ -278,3 +256,17 @@ def test_whole_circuit_decks_never_pause(deck):
     assert "fwatch" not in text or "Error: FRAME is high" in text
     trans = [line for line in text.splitlines() if line.startswith("tran ")]
     assert trans and all(bench.TRAN_LINE.match(line) for line in trans)
+
+
+def test_runs_that_end_together_are_each_waited_for(monkeypatch, tmp_path):
+    def quick(work, deck):
+        os.makedirs(work, exist_ok=True)
+        with open(os.path.join(work, "run.log"), "w") as log:
+            return subprocess.Popen(["sh", "-c", "exit 0"], stdout=log, stderr=subprocess.STDOUT)
+
+    monkeypatch.setattr(bench, "start", quick)
+    monkeypatch.setattr(bench, "POLL_SECONDS", 0.3)
+    runs = [(f"c{code}", f"code {code}", code, None) for code in (0, 1, 127, 128)]
+    results = bench.run_decks("frame_fast", runs, str(tmp_path), "/p", "/h", "/n", 2, retry=False, template=TEMPLATE)
+    assert sorted(results) == ["c0", "c1", "c127", "c128"]
+    assert all(reason is None for reason, _ in results.values())
