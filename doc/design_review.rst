@@ -71,7 +71,9 @@ the coverage column names the simulation that later exercises the fix.
      - A toggle request in the code register loses both writes when two arrive while one is pending.
      - serious
      - A pending flag with a BUSY output, sampled at FRAME and loaded half a slot later at LOAD.
-     - code register bench (not built yet; listed in the pending list)
+     - the logic bench (row logic_bench: writes at every phase of the terminal slot, two writes in
+       a frame, a write during hold) and the planted fault code_reg_toggle_request; the transistor
+       run of a write from 0111 1111 to 1000 0000 is not made yet (pending list)
    * - DR8
      - Opening one hold switch mixes C1 and C2 through R2, so the held level moves by up to 0.96 LSB.
      - minor
@@ -97,13 +99,16 @@ of the pending list until a bench shows each one.
      - serious
      - The ring has its own starving lines, separate mirror legs from the logic's. The model is to sum
        the measured lengths of all 256 slots for each code.
-     - not built yet (model); listed in the pending list
+     - the model bench takes the fast slots' lengths by count modulo 8 from its code-128 run
+       (rows inl_fast and dnl_fast); the lengths of all 256 slots are not taken yet (pending list)
    * - DR10
      - EN falling inside the TC slot can cut a clock phase short, so LOAD becomes a runt pulse or rises
        with FRAME, and the code register can load a mixed code.
      - serious
-     - To be built with the code register: EN's fall retimed to the ring's own phase.
-     - not built yet (code register); listed in the pending list
+     - jt_code_reg takes EN's fall at the next LOAD (RUN to the ring, CONNECT to the hold switches).
+       An enable shorter than its first frame is not retimed.
+     - the logic bench (EN's fall and rise around LOAD); jt_dac's transistor benches still drive the
+       ring and filter from EN (pending list)
    * - DR11
      - If hold removes the reference branch, the starved logic loses its current and its state can
        drift to mid-rail at 70 C.
@@ -277,7 +282,7 @@ The drawn core was reviewed after it landed. The findings S1 to S6 are answered 
        slow-mode runs did (ss_cold once, ff_hot three times), and startup stopped in slow mode at
        ss_cold and ff_hot, so the retries stay. frame_fast at ss_cold and ff_hot ran through with no
        stop in ``make long``.
-     - doc/solver_stops.rst; frame_fast at ss_cold and ff_hot in doc/long_runs.rst
+     - doc/solver_stops.rst; frame_fast at ss_cold and ff_hot in doc/long_runs_to_0f7103e.rst
    * - S5
      - frame_fast at tt, mismatch sample 2, timed its pulses 1.66 to 1.74 ns short on average against
        the 1.5 ns per-pulse budget of DR2, and no row judged the pulse edge under mismatch.

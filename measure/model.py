@@ -162,14 +162,32 @@ def gain(section, frequency):
 
 def fitted(section, b_one, b_two):
     """The filter whose 1 / H is 1 + s b1 + s^2 b2, the response measured near the slower
-    pole, with R_a and C1 kept: b2 = R_a C1 R2 C2 and b1 = R_a C1 + R_a C2 + R2 C2. The
-    rhigh segments' own capacitance makes R2 look longer than its DC value."""
+    pole, where b2 = R_a C1 R2 C2 and b1 = R_a C1 + R_a C2 + R2 C2.
+
+    R_a and C1 are kept and R2 and C2 fitted, because the rhigh segments' own capacitance
+    makes R2 look longer than its DC value. Where that leaves no positive C2 (the
+    segments' capacitance sits mostly in the first section), R_a and R2 are kept and both
+    capacitors fitted, the pair nearer the measured C1 taken.
+    """
     r_a = section.r_load + section.r_one
     product = b_two / (r_a * section.c_one)
     c_two = (b_one - r_a * section.c_one - product) / r_a
-    if not c_two > 0:
+    if c_two > 0:
+        return replace(section, c_two=c_two, r_two=product / c_two)
+
+    both = b_two / (r_a * section.r_two)
+    spread = b_one ** 2 - 4 * (r_a + section.r_two) * r_a * both
+    if spread < 0:
+        raise ModelError(f"no two-section ladder gives b1 {b_one:g} s and b2 {b_two:g} s2")
+    pairs = []
+    for sign in (1, -1):
+        second = (b_one + sign * np.sqrt(spread)) / (2 * (r_a + section.r_two))
+        if second > 0:
+            pairs.append((both / second, second))
+    if not pairs:
         raise ModelError(f"b1 {b_one:g} s and b2 {b_two:g} s2 leave no positive C2")
-    return replace(section, c_two=c_two, r_two=product / c_two)
+    c_one, c_two = min(pairs, key=lambda pair: abs(pair[0] - section.c_one))
+    return replace(section, c_one=c_one, c_two=c_two)
 
 
 def stepper(a, b, duration):

@@ -73,11 +73,14 @@ def settling(output, sections, folder):
         latency = section.frame + section.slot
         start = model.segments(0, output, section, model.level(0, output, section))
         final = model.segments(255, output, section, model.level(255, output, section))
-        frames = int(np.ceil(5 * latency / section.frame)) + 12 * (4 if speed == "slow" else 1)
+        window = 4e-3 if speed == "fast" else 14e-3
+        frames = int(np.ceil(window / section.frame))
         _, _, state = model.waveform(model.run_for(start, latency), section, model.periodic_state(start, section),
                                      points=1)
-        times, levels, _ = model.waveform(final * frames, section, state, points=2)
-        axis.plot((times + latency) * 1e3, levels * 1e3, label=speed)
+        times, levels, _ = model.waveform(final * frames, section, state, points=16)
+        times = np.concatenate(([0.0, latency], times + latency))
+        levels = np.concatenate(([state[-1], state[-1]], levels))
+        axis.plot(times * 1e3, levels * 1e3, label=speed)
     axis.set_xlabel("time from the code write (ms)")
     axis.set_ylabel("VOUT (mV)")
     axis.legend()

@@ -154,7 +154,10 @@ def record():
         "every run, and is not edited by hand. CPU is the sum of the ngspice processes of the run,",
         "retries included. The record of the runs up to commit 4be8eec, on the circuit before the",
         "divider's reset was mended and with the benches that paused on FRAME edges, is",
-        "doc/long_runs_earlier.rst, as this script wrote it then.",
+        "doc/long_runs_earlier.rst, as this script wrote it then. The record of the runs from then",
+        "up to commit 0f7103e, before the filter's two capacitors were cut by 10 % at c4efab6, is",
+        "doc/long_runs_to_0f7103e.rst, as this script wrote it then; their logs are not in this",
+        "checkout's build/long, so the runs below are only those made since.",
         "",
     ]
     for run in RUNS:

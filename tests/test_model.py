@@ -206,6 +206,15 @@ def test_fit_returns_the_ladder_that_made_its_coefficients():
     assert model.gain(known, 300) == pytest.approx(1 / (1 - omega ** 2 * b_two + 1j * omega * b_one), rel=1e-9)
 
 
-def test_fit_without_room_for_c2_fails():
+def test_fit_keeps_r2_where_c1_leaves_no_room_for_c2():
+    r_a, r_two, c_one, c_two = 16e6, 20e6, 30e-12, 8e-12
+    b_one = r_a * c_one + r_a * c_two + r_two * c_two
+    b_two = r_a * c_one * r_two * c_two
+    found = model.fitted(section(r_one=12e6, c_one=45e-12, r_two=r_two, c_two=0.0), b_one, b_two)
+    assert found.r_two == r_two
+    assert found.c_one == pytest.approx(c_one, rel=1e-6) and found.c_two == pytest.approx(c_two, rel=1e-6)
+
+
+def test_fit_of_a_response_no_ladder_gives_fails():
     with pytest.raises(model.ModelError):
-        model.fitted(section(c_one=100e-12), 100e-6, 1e-8)
+        model.fitted(section(c_one=100e-12), 100e-6, 1e-7)

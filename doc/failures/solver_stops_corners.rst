@@ -52,7 +52,7 @@ Most of these stops came within a microsecond of a pause of ngspice on a FRAME e
 which fell inside a full-strength edge. The whole-circuit decks now run one unpaused
 transient each (doc/design_notes.rst), and `make long` runs every bench with trap from
 the start. On the circuit of commit a48f227, frame_fast at ss_cold and ff_hot ran through
-with no stop in all twelve codes (doc/long_runs.rst), and 18 short runs of the whole
+with no stop in all twelve codes (doc/long_runs_to_0f7103e.rst), and 18 short runs of the whole
 circuit (doc/solver_stops.rst) had no stop in fast mode, but four in slow mode: ss_cold
 code 127 at 53.0 us and all three codes at ff_hot, at 4.2, 5.1 and 27.5 us. Slow mode
 still stops, so the retries stay.

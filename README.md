@@ -102,8 +102,8 @@ while two of its corners refuse, even where tt gave a figure: at tt the CI run
 above gave ripple 0.150 LSB peak to peak, 0 stray pulses, 0 on-slot errors, a
 worst error of 0.0289 LSB at codes 1, 127, 128 and 255, a worst step error of
 0.0038 LSB and a full-scale gain error of +0.58 % (command logs of the benches
-ripple and frame_fast). The power rows measure jt_dac alone, because the code register is
-not built yet. Each pulse of frame_fast's second frame is audited against the
+ripple and frame_fast). The power rows of that run measured jt_dac alone, before
+the code register was built. Each pulse of frame_fast's second frame is audited against the
 falling CLK edges: the rows stray_pulses_fast and on_slots_fast count pulses
 off by more than 3 ns from a whole number of slots, and on-slots that differ
 from the code.
@@ -153,12 +153,78 @@ distance. The planted layout fault `tests/faults/mirror_tie_missing.patch`
 leaves out the mirror's substrate-tie row, and both the kit's DRC (through
 signoff) and the rule script report LU.b.
 
+## Model
+
+`measure/model.py` is the behavioural model that the model bench (`python3 -m
+measure.model_bench`) evaluates at each corner, and doc/datasheet.rst describes
+it. The bench runs the mirror, pulse_edge (twice, with P near 0.42 and 0.03 V),
+ring and filter benches (benches/model_filter.sp, both speeds) through signoff's
+header and netlist of its corner, and a 70 us transient of jt_dac at code 128
+(benches/model_agree.sp). From them the model takes the switched current and
+its fall with P's level, the off current, the per-pulse errors dt_isolated and
+dt_merged, both slots, R_L, R1, C1 and the filter's measured response, from
+which it fits R2 and C2. It computes all 256 codes in both speeds, the ripple at
+code 127, the settling of a full-scale step from a code write (a frame and a
+slot of load latency included), and the resistor noise at VOUT estimated from
+.noise. model_agreement compares the model's average load current over 60 whole
+slots of the transistor run (from count 32, once the switched current has
+settled to 0.01 nA) with the run's own; the model reads the run's clock edges
+for that window and its fast slots' relative lengths by count modulo 8.
+
+With signoff sim of the model bench at each corner on the tree committed as
+c4efab6 (2026-12-25), the model gave INL 0.023, 0.031
+and 0.013 LSB in fast mode at tt, ss_cold and ff_hot (at most 0.75), DNL at most
+0.005 LSB, fast-mode settling 1.90, 2.81 and 1.21 ms (at most 3), slow-mode
+settling 7.06, 9.99 and 4.52 ms (at most 12), agreement 0.027, 0.018 and 0.048
+LSB (at most 0.25), and resistor noise 0.011 to 0.025 LSB rms. A bench took
+about 6 minutes of wall time and 8 CPU minutes at tt. Its first version missed
+the fast settling at ss_cold (3.06 ms), because the rhigh segments' own
+capacitance slows the second section; C1 and C2 are now 10 % smaller
+(doc/failures/filter_settling_ss_cold.rst). The CI run in Results holds the
+model rows at every corner. The planted fault
+`tests/faults/filter_bypass_swapped.patch` drives the first section's bypass
+switch from SLOW instead of its complement and must fail settle_fast.
+
+## Code register and flow
+
+`ip/jt_code_reg.sv` holds the holding register, the pending flag (BUSY), the
+FRAME sample, the code register loaded at LOAD, and the retiming of EN's fall to
+the next LOAD (RUN to the ring, CONNECT to the filter's hold switches); each of
+its 20 flip-flops is clocked at most twice a frame. The logic bench
+(`python3 -m measure.logic`) compiles two Icarus benches:
+benches/logic/jt_code_reg_tb.sv compares the register with a behavioural model
+on every edge, with FRAME and LOAD from a divider model of its own at slots of
+800, 520 and 3200 ns, directed cases (writes at every phase of the terminal
+slot, two writes in a frame, a write during hold, the carry from 0111 1111 to
+1000 0000, EN's fall and rise) and 400 seeded writes a slot length;
+benches/logic/jt_code_reg_reset_tb.sv powers up with every input and state
+unknown and counts outputs that are X or Z after reset. The planted fault
+`tests/faults/code_reg_toggle_request.patch` toggles the pending flag on every
+write.
+
+`make flow` takes the register through the kit's stock OpenROAD-flow-scripts
+(`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into build/flow, with
+CORNERS = slow fast, and writes its routed netlist at transistor level from the
+kit's standard-cell netlists (`scripts/register_netlist.py`,
+build/flow/jt_code_reg.spice). The flow bench (`python3 -m measure.flow`) runs
+the flow again in its own folder and times the routed design in OpenSTA with
+one Liberty corner loaded at a time (slow_1p08V_125C and fast_1p32V_m40C) and a
+5 % derate. The power bench adds the routed register, simulated alone over a
+frame of each speed at the measured slot with FRAME and LOAD edges, to jt_dac's
+supply power. Run separately here (flow bench through signoff sim, 2026-12-25, on the
+RTL committed in c4efab6), the flow gave 0 routing violations, setup slack 24.07
+ns (slow) and 24.61 ns (fast), and hold slack 0.464 ns (slow) and 0.195 ns
+(fast) in about 50 s; the register drew 0.019 uW in fast mode and 0.017 uW in
+slow mode at tt, almost all of it leakage.
+
 ## Runs outside CI
 
 These figures do not come from CI. They are runs of `make long`, `make
 typical`, `make crossings` and `make convergence`, at the commits that their records name.
-doc/long_runs.rst is written by scripts/long.py from the logs of the runs of
-this circuit. doc/long_runs_earlier.rst is the same script's record of the runs
+doc/long_runs.rst is written by scripts/long.py from the logs of the runs made
+since the filter's capacitors were cut at c4efab6; doc/long_runs_to_0f7103e.rst
+is its record of the runs from 4be8eec to 0f7103e, kept as it was written then,
+and doc/long_runs_earlier.rst is the same script's record of the runs
 up to commit 4be8eec, made with the benches that paused on FRAME edges and,
 before e78743a, on the schematic of the circuit before the layout (ring stages
 with one starving unit, 1.25 MHz at tt). Every run of this circuit in the table
@@ -184,7 +250,8 @@ schematics, as CI does.
 | frame_fast | tt sample 2 | 71dd74d, trap | err_lsb 0.147 (at most 0.75), step_err_lsb 0.004, gain +0.88 %; one isolated pulse of code 1 is 3.4 ns short, so stray_pulses is 1 | 9948 s |
 | frame_fast | ss_cold | 35b4f68 (extracted core), gear | failed: code 0 stopped at 3.0 us, and no code found a second FRAME edge, because the reset release left FRAME high | 6435 s |
 
-The rows up to 35b4f68 are doc/long_runs_earlier.rst; their CPU was measured
+The rows from frame_fast at ss_cold to the mismatch samples of 4c448e4 are
+doc/long_runs_to_0f7103e.rst, and the rows from ec065cd to 35b4f68 are doc/long_runs_earlier.rst; their CPU was measured
 on the machines of those sessions. The
 mismatch samples are not the nominal circuit: against the nominal run at tt (CI
 run of 7a1358f, the same circuit, on-current 100.42 nA and mean pulse dt -0.77
@@ -381,6 +448,7 @@ From the project's root on a fresh machine:
 | `make layout` | draws the drawn cells into `build/gds/` (`CELLS="jt_ring"` draws one) |
 | `make rules` | the latch-up tie and wide-line spacing script on every drawn cell |
 | `make extracted` | extracts the drawn cells and merges their fingers for the benches |
+| `make flow` | the code register through the stock OpenROAD flow, and its routed netlist for the power bench |
 | `make pictures` | the pictures in `doc/layout/` |
 | `make typical` | runs the whole transistor circuit at the typical corner without mismatch samples (bench frame_fast, six codes side by side, about 33 CPU minutes each here), with a progress line for each code every 3 minutes, and prints signoff's figures; it ends with signoff's exit status |
 | `make cpu` | the CPU benchmark above |
@@ -397,18 +465,20 @@ The project needs the sign-off command `signoff`, which judges every figure
 against the specification's limits. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 list. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and
-KLayout and Magic with the kit's technology files, and Python 3 with numpy,
+KLayout and Magic with the kit's technology files, Icarus Verilog, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy,
 scipy, pytest, matplotlib and klayout (installed into `build/venv` by `make`).
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| `ip/` | one SPICE subcircuit a file, `jt_dac` being the whole transistor circuit |
+| `ip/` | one SPICE subcircuit a file, `jt_dac` being the whole transistor circuit, and the code register `jt_code_reg.sv` |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script for the code register |
 | `layout/` | the drawn cells, one klayout.db module a cell, and the drawing and picture scripts |
-| `benches/` | ngspice decks, one a bench of the sign-off configuration |
-| `measure/` | the whole-circuit command benches, and frame averages, pulse audit, linearity, ripple and start-up from their records |
+| `benches/` | ngspice decks, one a bench of the sign-off configuration, and the code register's Icarus benches in `benches/logic/` |
+| `measure/` | the whole-circuit, model, logic and flow command benches, the model itself (`model.py`), and frame averages, pulse audit, linearity, ripple and start-up from their records |
 | `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the record of solver stops (`stops.py`), the layout rule script, the finger merge of the extraction and the README's results table |
 | `signoff/` | the sign-off configuration of the whole IP, one for each drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review (DR1 to DR12, L1 to L8), design notes, notes on design failures, the long-run, crossing and convergence records, pictures of the drawn cells |
+| `doc/` | the datasheet and its curves (`doc/datasheet/`, from `scripts/datasheet_plots.py`), design review (DR1 to DR12, L1 to L8), design notes, notes on design failures, the long-run, crossing and convergence records, pictures of the drawn cells |
