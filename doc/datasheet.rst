@@ -160,6 +160,25 @@ a whole frame; EN's rise starts the ring at once, and the filter reconnects at t
 first LOAD. An enable shorter than its first frame is not retimed and stops the ring
 at once.
 
+Hold
+~~~~
+
+With EN low the ring stops, both hold switches open so that C2 alone keeps VOUT, and the
+switched current goes to the dump branch. The bias, the logic's starving current and the
+reference branch stay on, so the divider and the pulse flip-flop keep their state and the
+ring starts again at once when EN rises (design review, DR11). The supply current in hold
+is mostly the 100 nA reference and its mirrored copy in the dump branch.
+
+The longest hold is 5 ms. The hold bench (benches/hold.sp) runs jt_dac at code 128 in
+fast mode to its level, lets EN fall an eighth of a slot after a clock edge that dumps the
+current, and holds for 5 ms at tt and ff_hot, where leakage is largest. Its rows under
+Results give the drift of VOUT from four slots after EN's fall to the end of the hold,
+the divider outputs, FRAME and LOAD that crossed half supply, and the supply current over
+the second half of the hold. A host that holds longer than 5 ms refreshes the level by
+setting EN for a while; holds longer than 5 ms and the length of a refresh have not been
+simulated. In the transistor benches EN drives the ring and the hold switches directly;
+the register's retiming of EN's fall to LOAD is shown in its Icarus bench only.
+
 Operating conditions
 --------------------
 
@@ -260,9 +279,10 @@ Not met and not built
 
 signoff/pending lists every row not measured or not met in CI with its reason. In short:
 
-- The frame benches run only at tt in CI. frame_fast and ripple at ss_cold and ff_hot
-  ran outside CI, frame_slow and the mismatch samples of both frame benches have not run
-  on this circuit.
+- The frame benches run only at tt in CI. frame_fast at ss_cold and ff_hot ran outside
+  CI before the filter's capacitors were cut by 10 %, ripple at those corners ran
+  outside CI (README, Runs outside CI), and frame_slow and the mismatch samples of both
+  frame benches have not run on this circuit.
 - The model takes the slow mode's slots as equal, and the fast slots' pattern by count
   modulo 8 only.
 - No transistor run drives jt_dac from the routed code register, and an enable

@@ -78,7 +78,8 @@ the coverage column names the simulation that later exercises the fix.
      - Opening one hold switch mixes C1 and C2 through R2, so the held level moves by up to 0.96 LSB.
      - minor
      - A second hold switch between R2 and C2, opened with the first, so C2 alone holds the level.
-     - hold bench (not built yet; listed in the pending list)
+     - the hold bench at tt and ff_hot (row hold_drift: VOUT from four slots after EN falls to the
+       end of a 5 ms hold, with both switches open)
 
 A second reading of the plan raised four more cases. They are tracked as rows
 of the pending list until a bench shows each one.
@@ -114,13 +115,15 @@ of the pending list until a bench shows each one.
        drift to mid-rail at 70 C.
      - serious
      - The bias and the logic's starving current stay on in hold; only the ring stops.
-     - not built yet (hold bench); listed in the pending list
+     - the hold bench at tt and ff_hot (rows hold_state_errors: divider outputs, FRAME and LOAD
+       that cross half supply in a 5 ms hold; hold_supply: the current that this costs)
    * - DR12
      - The held level has an error budget but no time limit. With 100 fA of leakage at 70 C, C2 loses
        0.15 LSB in 18 ms.
      - serious
-     - To be specified with a leakage bench at ff_hot and a refresh interval for the host.
-     - not built yet (hold bench); listed in the pending list
+     - The datasheet allows holds of up to 5 ms, and the hold bench holds that long at ff_hot and
+       tt. Longer holds and the length of a refresh are not simulated (datasheet, Hold).
+     - the hold bench (row hold_drift at ff_hot)
 
 Review of the first landing
 ---------------------------
