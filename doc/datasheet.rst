@@ -226,6 +226,11 @@ The curves are drawn by scripts/datasheet_plots.py from the model bench's files 
 CI run named under Results (`python3 scripts/datasheet_plots.py
 build/signoff/jolt_trickle doc/datasheet`). They are model figures.
 
+.. figure:: datasheet/transfer.png
+
+   Output level of all 256 codes, both speeds, at each corner. The gain follows R_L,
+   which is untrimmed.
+
 .. figure:: datasheet/inl_dnl.png
 
    INL and DNL of all 256 codes against the line through codes 0 and 255, both speeds,

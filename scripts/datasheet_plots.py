@@ -3,7 +3,7 @@
     python3 scripts/datasheet_plots.py build/signoff/jolt_trickle doc/datasheet
 
 reads spec/model/CORNER/model_codes.csv and model_parameters.json for each corner that
-the run has, and writes inl_dnl.png, ripple.png and settling.png.
+the run has, and writes transfer.png, inl_dnl.png, ripple.png and settling.png.
 """
 
 import csv
@@ -35,6 +35,19 @@ def read_parameters(path):
     with open(path) as handle:
         data = json.load(handle)
     return model.Output(**data["output"]), {speed: model.Filter(**data[speed]) for speed in ("fast", "slow")}
+
+
+def transfer(runs, folder):
+    figure, axis = plt.subplots(figsize=(6.4, 3.2))
+    for corner, codes in runs.items():
+        for speed, style in (("fast", "-"), ("slow", ":")):
+            axis.plot(codes["code"], codes[f"level_{speed}_v"] * 1e3, style, label=f"{corner} {speed}")
+    axis.set_xlabel("code")
+    axis.set_ylabel("VOUT (mV)")
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "transfer.png"), dpi=90)
 
 
 def inl_dnl(runs, folder):
@@ -102,10 +115,11 @@ def main(arguments):
         raise SystemExit(f"{run}: no model files at tt")
     os.makedirs(folder, exist_ok=True)
     output, sections = read_parameters(os.path.join(run, "spec", "model", "tt", "model_parameters.json"))
+    transfer(runs, folder)
     inl_dnl(runs, folder)
     ripple(output, sections, folder)
     settling(output, sections, folder)
-    print(f"{folder}: inl_dnl.png ({', '.join(runs)}), ripple.png and settling.png (tt)")
+    print(f"{folder}: transfer.png and inl_dnl.png ({', '.join(runs)}), ripple.png and settling.png (tt)")
 
 
 if __name__ == "__main__":

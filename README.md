@@ -217,6 +217,24 @@ ns (slow) and 24.61 ns (fast), and hold slack 0.464 ns (slow) and 0.195 ns
 (fast) in about 50 s; the register drew 0.019 uW in fast mode and 0.017 uW in
 slow mode at tt, almost all of it leakage.
 
+## Hold
+
+The hold bench (benches/hold.sp, measured by `python3 -m measure.hold`) runs
+jt_dac at code 128 in fast mode for 26 us to find its slot, its level and a
+falling clock edge after which the current is dumped, then runs again from that
+level with EN falling an eighth of a slot after that edge, and holds for 5 ms,
+the longest hold of the datasheet. It prints the drift of VOUT from four slots
+after EN's fall to the end of the hold (drift_lsb), the supply current over the
+second half of the hold (supply_na), and the divider outputs, FRAME and LOAD
+that cross half supply in the hold (state_errors). Its rows are the project's
+own (hold_drift at most 0.5 LSB, hold_state_errors 0, hold_supply at most 583
+nA, the slow mode's 0.7 uW at 1.2 V), at tt and ff_hot, where leakage is
+largest. Run separately here (signoff sim at tt, 2026-12-25, on the circuit of
+c4efab6; transistors, the drawn cells from extraction), it gave a drift of
+0.00011 LSB, 299.65 nA and no output that changed level, in about 7 minutes of
+CPU. EN drives the ring and the hold switches directly in this bench; the
+register's retiming of EN's fall is shown in its Icarus bench only.
+
 ## Runs outside CI
 
 These figures do not come from CI. They are runs of `make long`, `make
@@ -477,8 +495,8 @@ scipy, pytest, matplotlib and klayout (installed into `build/venv` by `make`).
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for the code register |
 | `layout/` | the drawn cells, one klayout.db module a cell, and the drawing and picture scripts |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration, and the code register's Icarus benches in `benches/logic/` |
-| `measure/` | the whole-circuit, model, logic and flow command benches, the model itself (`model.py`), and frame averages, pulse audit, linearity, ripple and start-up from their records |
-| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the record of solver stops (`stops.py`), the layout rule script, the finger merge of the extraction and the README's results table |
+| `measure/` | the whole-circuit, model, logic and flow command benches, the model itself (`model.py`), and frame averages, pulse audit, linearity, ripple, start-up and hold from their records |
+| `scripts/` | `make cpu`, `make convergence`, `make crossings` (with its configuration `crossings.toml`), `make long`, the record of solver stops (`stops.py`), the layout rule script, the finger merge of the extraction, the register's netlist, the datasheet's curves and the results tables of the README and the datasheet |
 | `signoff/` | the sign-off configuration of the whole IP, one for each drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the decoder's switch-level logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its curves (`doc/datasheet/`, from `scripts/datasheet_plots.py`), design review (DR1 to DR12, L1 to L8), design notes, notes on design failures, the long-run, crossing and convergence records, pictures of the drawn cells |
