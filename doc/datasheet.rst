@@ -286,7 +286,8 @@ signoff/pending lists every row not measured or not met in CI with its reason. I
 
 - The frame benches run only at tt in CI. frame_fast at ss_cold and ff_hot ran outside
   CI before the filter's capacitors were cut by 10 %, ripple at those corners ran
-  outside CI (README, Runs outside CI), and frame_slow and the mismatch samples of both
+  outside CI on this filter (0.099 and 0.303 LSB, make long at 733f7bd, transistors
+  with the extracted core; README, Runs outside CI), and frame_slow and the mismatch samples of both
   frame benches have not run on this circuit.
 - The model takes the slow mode's slots as equal, and the fast slots' pattern by count
   modulo 8 only.

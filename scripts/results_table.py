@@ -26,8 +26,13 @@ SOURCES = {"model": "model", "logic": "RTL, Icarus", "flow": "routed netlist, Op
 STATUS = {"pass": "met", "fail": "missed", "error": "not measured in CI"}
 
 
-def source(figure):
-    return SOURCES.get(figure.split(".", 1)[0], "transistors")
+def source(figure, netlists):
+    """The model, the register's RTL or routed netlist, or the transistors with the netlist
+    that signoff names for the row (layout: the drawn cells from extraction)."""
+    bench = figure.split(".", 1)[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return "transistors" + (f" ({'/'.join(sorted(netlists))})" if netlists else "")
 
 
 def sheet_rows(folder, run):
@@ -38,6 +43,7 @@ def sheet_rows(folder, run):
         limits = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     with open("signoff/jolt_trickle.toml", "rb") as handle:
         limits.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+    netlists = sources(folder)
     lines = [
         f"Figures of {run}.",
         "",
@@ -66,8 +72,9 @@ def sheet_rows(folder, run):
             worst = f"{value}, {where}" if where else value
         status = STATUS.get(item["status"], item["status"]) + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", "").replace("|", "\\|")
+        kinds = netlists.get(row["name"], set()) - {"not measured"}
         lines += [f"   * - {row['name']}: {about}", f"     - {bounds} {unit}".rstrip(),
-                  f"     - {worst}", f"     - {source(row['figure'])}", f"     - {status}"]
+                  f"     - {worst}", f"     - {source(row['figure'], kinds)}", f"     - {status}"]
     return lines
 
 
