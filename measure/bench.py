@@ -91,6 +91,16 @@ STOP_CODES = (0, 127, 128, 255)
 METHOD = re.compile(r"\bmethod=(\w+)")
 
 
+def header_method(header):
+    """The integration method of the sign-off header (trap where it names none)."""
+    try:
+        with open(header) as handle:
+            found = METHOD.findall(handle.read())
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header}: {error}") from error
+    return found[-1] if found else "trap"
+
+
 def retry_options(header):
     """How each retry changes the deck: the other integration method than the header's,
     then the header's own method with the maximum step times RETRY_STEP.
@@ -98,13 +108,18 @@ def retry_options(header):
     A stop depends on the exact history of time steps, and the kit's gate-current model
     stops trap at some places and gear at others (doc/failures/solver_stops_corners.rst).
     """
-    try:
-        with open(header) as handle:
-            found = METHOD.findall(handle.read())
-    except OSError as error:
-        raise BenchError(f"cannot read the header {header}: {error}") from error
-    method = found[-1] if found else "trap"
-    return [f".options method={'trap' if method == 'gear' else 'gear'}", f"maximum step times {RETRY_STEP}"]
+    return [option for options in attempt_options(header_method(header))[1:] for option in options]
+
+
+def attempt_options(own, first=None):
+    """The deck's changes for the first run and its two retries: the first run with the
+    method first (no change where it is the header's own, own), the first retry with the
+    other method, the second with the first run's method and the maximum step times
+    RETRY_STEP."""
+    first = first or own
+    other = "trap" if first == "gear" else "gear"
+    base = [] if first == own else [f".options method={first}"]
+    return [base, [f".options method={other}"], base + [f"maximum step times {RETRY_STEP}"]]
 
 
 TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
@@ -138,21 +153,24 @@ def name_of(work):
     return os.path.basename(os.path.normpath(work))
 
 
-def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, template=None):
+def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, template=None, first_methods=None):
     """Runs (folder name, label, code, slow) of one deck side by side, at most jobs at once.
 
     A run that ngspice stops with "timestep too small" (doc/failures/solver_stops_corners.rst)
     is run again with the other integration method (trap and gear), and after a second stop
-    with its own method and a smaller maximum step (retry_options); each stopped run's log
+    with its own method and a smaller maximum step (attempt_options); each stopped run's log
     is kept as stopped.log, stopped2.log, and each retry is printed. A third stop fails the
     bench. With retry=False a run is not repeated and failures are returned, not raised.
-    Returns each run's failure reason (or None) and CPU seconds by folder name.
+    first_methods names the method of a run's first attempt by folder name, where it is not
+    the header's. Returns each run's failure reason (or None) and CPU seconds by folder name.
     """
     if template is None:
         with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
             template = handle.read()
 
-    retries = retry_options(header) if retry else []
+    first_methods = first_methods or {}
+    own = header_method(header) if retry or first_methods else None
+    retries = 2 if retry else 0
     pending = [(run, 0) for run in runs]
     running = {}
     failures = []
@@ -163,8 +181,9 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, temp
             (name, label, code, slow), attempt = pending.pop(0)
             work = os.path.join(folder, name)
             deck = deck_for_code(template, code, root, header, netlist, slow)
-            if attempt:
-                deck = with_retry_options(deck, retries[attempt - 1])
+            if own is not None:
+                for option in attempt_options(own, first_methods.get(name))[attempt]:
+                    deck = with_retry_options(deck, option)
             # the Popen is kept: one dropped while its process runs is reaped by the next Popen,
             # and wait4 below would then never see it end
             process = start(work, deck)
@@ -183,13 +202,14 @@ def run_decks(bench, runs, folder, root, header, netlist, jobs, retry=True, temp
         reason = finish(work, status, usage, label if not attempt else f"{label}, retry {attempt}")
         cpu = usage.ru_utime + usage.ru_stime + results.get(name, (None, 0.0))[1]
         results[name] = (reason, cpu)
-        if reason and STOP_REASON in reason and attempt < len(retries):
+        if reason and STOP_REASON in reason and attempt < retries:
             kept = "stopped.log" if not attempt else f"stopped{attempt + 1}.log"
             os.replace(os.path.join(work, "run.log"), os.path.join(work, kept))
             where = re.search(r"time = ([0-9.eE+-]+)", reason)
             at = f" at {float(where.group(1)) * 1e6:.3f} us" if where else ""
+            change = "; ".join(attempt_options(own, first_methods.get(name))[attempt + 1])
             print(f"# {label}: the solver gave up{at} (see {os.path.join(name_of(work), kept)}); "
-                  f"run again with {retries[attempt]}", flush=True)
+                  f"run again with {change}", flush=True)
             pending.append((run, attempt + 1))
         elif reason:
             failures.append(f"{label}: {reason}")
@@ -296,6 +316,9 @@ def register_template(template, root, slot):
     return BUILD_INCLUDE.sub(lambda match: f".include {os.path.join(root, match.group(1))}", template)
 
 
+SLOW_POWER_METHOD = {"slow": "gear"}
+
+
 def power_bench(folder, root, header, netlist):
     """Supply power of code 128 in both speeds: jt_dac in two runs side by side, then the routed
     code register alone over a frame as long as the one that jt_dac's run averaged over."""
@@ -305,7 +328,9 @@ def power_bench(folder, root, header, netlist):
 
     speeds = (("fast", 0), ("slow", 1))
     runs = [(speed, f"{speed} mode", 128, slow) for speed, slow in speeds]
-    run_decks("power", runs, folder, root, header, netlist, 2)
+    # trap stopped the slow run in the CI runs of 0f7103e (at 14.6 us; gear then ran it through)
+    # and 9bda73e (at 406.6 us, 15 CPU minutes in, so that its gear retry became CI's critical path)
+    run_decks("power", runs, folder, root, header, netlist, 2, first_methods=SLOW_POWER_METHOD)
 
     for speed, slow in speeds:
         label = f"{speed} mode"

@@ -180,6 +180,24 @@ def test_a_second_stop_is_retried_with_a_smaller_step(monkeypatch, tmp_path, cap
     assert "run again with maximum step times 0.7" in capsys.readouterr().out
 
 
+def test_a_run_can_start_with_gear_and_retry_with_trap(monkeypatch, tmp_path, capsys):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
+    started = fake_ngspice(monkeypatch, tmp_path, [stop, stop, "fine\n"])
+    bench.run_decks("power", [("slow", "slow mode", 128, 1)], str(tmp_path / "out"), str(tmp_path), str(tmp_path / HEADER), "/n", 1,
+                    first_methods={"slow": "gear"})
+    assert started[0].splitlines()[2] == ".options method=gear" and "tran 10n 1 0 10n" in started[0]
+    assert started[1].splitlines()[2] == ".options method=trap" and "tran 10n 1 0 10n" in started[1]
+    assert started[2].splitlines()[2] == ".options method=gear" and "tran 7e-09 1 0 7e-09" in started[2]
+    out = capsys.readouterr().out
+    assert "run again with .options method=trap" in out
+    assert "run again with .options method=gear; maximum step times 0.7" in out
+
+
+def test_the_power_bench_starts_only_its_slow_run_with_gear():
+    assert bench.SLOW_POWER_METHOD == {"slow": "gear"}
+    assert bench.attempt_options("trap", bench.SLOW_POWER_METHOD.get("fast"))[0] == []
+
+
 def test_a_third_stop_fails(monkeypatch, tmp_path):
     stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
     fake_ngspice(monkeypatch, tmp_path, [stop, stop, stop])

@@ -30,8 +30,8 @@ def project(tmp_path):
 
 
 def fake_runs(folder, calls, dac_logs=None, register_logs=None):
-    def run_decks(name, runs, run_folder, root, header, netlist, jobs, retry=True, template=None):
-        calls.append((name, runs, template))
+    def run_decks(name, runs, run_folder, root, header, netlist, jobs, retry=True, template=None, first_methods=None):
+        calls.append((name, runs, template, first_methods))
         for run, _, _, _ in runs:
             os.makedirs(os.path.join(run_folder, run), exist_ok=True)
             if name == "power":
@@ -63,12 +63,12 @@ def test_register_runs_in_the_measured_slot(project, tmp_path, monkeypatch, caps
     calls = []
     monkeypatch.setattr(bench, "run_decks", fake_runs(tmp_path / "run", calls))
     bench.power_bench(str(tmp_path / "run"), str(project), "/h", "/n")
-    registers = {runs[0][0]: template for name, runs, template in calls if name == "power_register"}
+    registers = {runs[0][0]: template for name, runs, template, _ in calls if name == "power_register"}
     assert ".param slot=7e-07" in registers["register_fast"].splitlines()
     assert ".param slot=3.1e-06" in registers["register_slow"].splitlines()
     include = f".include {os.path.join(str(project), 'build', 'flow', 'jt_code_reg.spice')}"
     assert include in registers["register_fast"].splitlines()
-    assert [runs[0][3] for name, runs, _ in calls if name == "power_register"] == [0, 1]
+    assert [runs[0][3] for name, runs, _, _ in calls if name == "power_register"] == [0, 1]
 
 
 def test_missing_register_netlist_fails_before_any_run(project, tmp_path, monkeypatch):

@@ -56,3 +56,11 @@ with no stop in all twelve codes (doc/long_runs_to_0f7103e.rst), and 18 short ru
 circuit (doc/solver_stops.rst) had no stop in fast mode, but four in slow mode: ss_cold
 code 127 at 53.0 us and all three codes at ff_hot, at 4.2, 5.1 and 27.5 us. Slow mode
 still stops, so the retries stay.
+
+The slow power run at tt stopped with trap in two CI runs in a row: at 14.6 us in the run
+of 0f7103e, where its gear retry ran through in 3259 CPU s, and at 406.6 us in the run of
+9bda73e, after 884 CPU s. The second stop came 28 minutes into the run, so its gear retry
+would have ended last, some 15 minutes after ripple, and taken CI past its 100 minutes; that
+run was stopped by its process id at 39 minutes. The power bench now starts its slow run
+with gear (measure/bench.py, SLOW_POWER_METHOD), retries it with trap, and then with gear
+at a smaller maximum step; the fast run keeps trap first.
