@@ -32,7 +32,7 @@ def source(figure, netlists):
     bench = figure.split(".", 1)[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    return "transistors" + (f" ({'/'.join(sorted(netlists))})" if netlists else "")
+    return "transistors" + (f" (signoff: {'/'.join(sorted(netlists))})" if netlists else "")
 
 
 def sheet_rows(folder, run):
