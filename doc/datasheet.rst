@@ -495,11 +495,12 @@ Not met and not built
 
 signoff/pending lists every row not measured or not met in CI with its reason. In short:
 
-- The frame benches run only at tt in CI. frame_fast at ss_cold and ff_hot ran outside
-  CI before the filter's capacitors were cut by 10 %, ripple at those corners ran
-  outside CI on this filter (0.099 and 0.303 LSB, make long at 733f7bd, transistors
-  with the extracted core; README, Runs outside CI), and frame_slow and the mismatch samples of both
-  frame benches have not run on this circuit.
+- The frame benches run only at tt in CI. Outside CI (make long, transistors with the
+  extracted core; README, Runs outside CI), frame_fast at ss_cold met its rows on this
+  circuit (worst error 0.032 LSB, 0 stray pulses, at 6303f46), frame_fast at ff_hot met
+  them before the filter's capacitors were cut by 10 % (0.022 LSB, at a48f227), and ripple
+  at ss_cold and ff_hot met its row on this circuit (0.099 and 0.303 LSB, at 733f7bd).
+  frame_slow and the mismatch samples of both frame benches have not run on this circuit.
 - The model takes the slow mode's slots as equal, and the fast slots' pattern by count
   modulo 8 only.
 - No transistor run drives jt_dac from the routed code register, and an enable

@@ -18,7 +18,12 @@ checkout's build/long, so the runs below are only those made since.
 frame_fast at ss_cold
 ---------------------
 
-Not started.
+Commit 6303f46, started 2026-12-26 00:58 UTC with 6 ngspice processes at once, ended 2026-12-26 01:36 UTC with exit status 0 after 37 min of wall time.
+
+* ss_cold: 12498 CPU s; err_lsb 0.032306, step_err_lsb 0.0036379, gain_err_pct 33.627, stray_pulses 0, slot_count_errors 0
+  code 0: 0.0005 mV, 0.0001 nA, on-current 0.0000 nA, R_L 5.3237 MOhm, frame 197.46 us, 0 on-slots, 0 stray pulses, worst dt 0.000 ns, mean dt 0.000 ns
+  code 128: 267.1943 mV, 50.1896 nA, on-current 100.3792 nA, R_L 5.3237 MOhm, frame 197.45 us, 128 on-slots, 0 stray pulses, worst dt 0.422 ns, mean dt -0.420 ns
+  code 255: 532.4198 mV, 100.0094 nA, on-current 100.4016 nA, R_L 5.3237 MOhm, frame 197.47 us, 255 on-slots, 0 stray pulses, worst dt 0.535 ns, mean dt -0.535 ns
 
 frame_fast at ff_hot
 --------------------

@@ -256,15 +256,16 @@ is its record of the runs from 4be8eec to 0f7103e, kept as it was written then,
 and doc/long_runs_earlier.rst is the same script's record of the runs
 up to commit 4be8eec, made with the benches that paused on FRAME edges and,
 before e78743a, on the schematic of the circuit before the layout (ring stages
-with one starving unit, 1.25 MHz at tt). The two ripple rows of 733f7bd are on
-the circuit of today's CI run; the rows from 0e648b2 to 4c448e4 are on the
-same circuit with the filter's capacitors 10 % larger. Every run from 733f7bd
+with one starving unit, 1.25 MHz at tt). The rows of 6303f46 and 733f7bd are on
+the circuit of the CI run of 375f73d; the rows from 0e648b2 to 4c448e4 are on
+the same circuit with the filter's capacitors 10 % larger. Every run from 6303f46
 down to the mismatch run simulates the four drawn cells from their extraction
 and jt_bias, jt_tff, jt_pulse_ff and jt_filter from their schematics, as CI
 does.
 
 | bench | corner or sample | commit, method | result | CPU |
 |---|---|---|---|---|
+| frame_fast | ss_cold | 6303f46 (the circuit of the CI run of 375f73d), trap | every code ran through with no solver stop: err_lsb 0.032 (at most 0.75), step_err_lsb 0.0036, gain +33.6 % (R_L 5.32 MOhm), 0 stray pulses, 0 on-slot errors, frame 197.5 us; 37 min of wall time | 12498 s |
 | ripple | ss_cold | 733f7bd (the filter of c4efab6, C1 and C2 cut by 10 %), trap | pp 0.099 LSB (at most 0.5), no solver stop | 3037 s |
 | ripple | ff_hot | 733f7bd (the filter of c4efab6), trap | pp 0.303 LSB, no solver stop | 3237 s |
 | frame_fast | ss_cold | 0e648b2, trap | every code ran through with no solver stop: err_lsb 0.035 (at most 0.75), step_err_lsb 0.0064, gain +33.6 % (R_L 5.32 MOhm, reported only), 0 stray pulses, 0 on-slot errors, frame 197.5 us | 12405 s |
