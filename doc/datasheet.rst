@@ -108,7 +108,7 @@ Modes
    * - fast
      - 1
      - 0
-     - slot 0.71 us and frame 181 us at tt; the filter's slower pole near 0.3 ms
+     - slot 0.71 us and frame 181 us at tt; the filter's time constants 0.26 and 0.10 ms
    * - slow
      - 1
      - 1
@@ -120,8 +120,10 @@ Modes
      - the ring stops at a frame boundary, both hold switches open so that C2 alone
        holds VOUT, and the divider keeps its state
 
-The slot and frame figures come from the model bench at tt (its ring run), listed
-under Results.
+The slot and frame figures are transistor figures of the CI run named under Results
+(command logs of frame_fast and power at tt: frames of 180.6 and 806.1 us). The time
+constants are the model's, from the filter fit of the model bench at tt in the same
+run (R_a = 4.01 MOhm, C1 = 34.5 pF, R2 = 20.0 MOhm, C2 = 8.9 pF).
 
 Code write
 ~~~~~~~~~~
@@ -167,7 +169,8 @@ With EN low the ring stops, both hold switches open so that C2 alone keeps VOUT,
 switched current goes to the dump branch. The bias, the logic's starving current and the
 reference branch stay on, so the divider and the pulse flip-flop keep their state and the
 ring starts again at once when EN rises (design review, DR11). The supply current in hold
-is mostly the 100 nA reference and its mirrored copy in the dump branch.
+includes the 100 nA reference and its mirrored copy in the dump branch; the hold bench
+measures it whole and does not split it by branch.
 
 The longest hold is 5 ms. The hold bench (benches/hold.sp) runs jt_dac at code 128 in
 fast mode to its level, lets EN fall an eighth of a slot after a clock edge that dumps the

@@ -193,11 +193,6 @@ def test_a_run_can_start_with_gear_and_retry_with_trap(monkeypatch, tmp_path, ca
     assert "run again with .options method=gear; maximum step times 0.7" in out
 
 
-def test_the_power_bench_starts_only_its_slow_run_with_gear():
-    assert bench.SLOW_POWER_METHOD == {"slow": "gear"}
-    assert bench.attempt_options("trap", bench.SLOW_POWER_METHOD.get("fast"))[0] == []
-
-
 def test_a_third_stop_fails(monkeypatch, tmp_path):
     stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-4\n"
     fake_ngspice(monkeypatch, tmp_path, [stop, stop, stop])

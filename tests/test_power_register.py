@@ -59,6 +59,18 @@ def test_power_adds_the_register_in_each_speed(project, tmp_path, monkeypatch, c
     assert not any(line.startswith("register") for line in out)
 
 
+def test_power_starts_its_slow_run_with_gear_and_its_fast_run_with_the_header(project, tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(bench, "run_decks", fake_runs(tmp_path / "run", calls))
+    bench.power_bench(str(tmp_path / "run"), str(project), "/h", "/n")
+    methods = [first for name, _, _, first in calls if name == "power"]
+    assert len(methods) == 1
+    first = methods[0] or {}
+    assert first.get("slow") == "gear" and "fast" not in first
+    assert bench.attempt_options("trap", first.get("slow"))[0] == [".options method=gear"]
+    assert bench.attempt_options("trap", first.get("fast"))[0] == []
+
+
 def test_register_runs_in_the_measured_slot(project, tmp_path, monkeypatch, capsys):
     calls = []
     monkeypatch.setattr(bench, "run_decks", fake_runs(tmp_path / "run", calls))
