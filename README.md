@@ -392,6 +392,7 @@ and prints the figures of those 20 slots:
 | drawn core at commit 2823035, the slower machine of an earlier session, two other runs beside it | 9.36 s | 465 / 222 | 3.61 | 337 |
 | commit d4c0c0a on that machine at the same time | 9.42 s | 471 / 226 | 3.60 | 336 |
 | drawn core at commit d739dc6, this machine, nothing beside it (`make cpu`, 2026-12-25 11:25 UTC) | 3.23 s | 465 / 222 | 3.61 | 337 |
+| drawn core at commit 801d83c, this machine, nothing else running (`make cpu`, 2026-12-26 01:50 UTC) | 3.78 s | 465 / 222 | 3.61 | 337 |
 | target of the corners work | 1.6 s | | | |
 
 The rows at 2823035 and d4c0c0a were run side by side on the machine of an
